@@ -18,7 +18,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 run:
-	signoff sim signoff/subvolt.toml main_dc --corner tt
+	signoff sim signoff/subvolt.toml main_dc --corner tt --at vin_pct=0
 
 signoff:
 	signoff run signoff/subvolt.toml

@@ -104,40 +104,49 @@ meas tran b1pk max v(b1) from=$&t0 to=$&p1fall
 meas tran b1epk max v(b1e) from=$&t0 to=$&p1efall
 meas tran b2pk max v(b2) from=$&t1 to=$&t2
 meas tran b2epk max v(b2e) from=$&t1 to=$&t2
-meas tran b1end find v(b1) at=$&p1fall
-meas tran b1eend find v(b1e) at=$&p1efall
-meas tran p2fall2 when v(p2)=$&th fall=1 from=$&t2
-meas tran p2efall2 when v(p2e)=$&th fall=1 from=$&t2
-meas tran b2end find v(b2) at=$&p2fall2
-meas tran b2eend find v(b2e) at=$&p2efall2
+* find each level at its crossing in one meas: a time passed on through $& loses digits,
+* about 10 ns at 3 ms, which can land on the falling edge itself
+meas tran b1end find v(b1) when v(p1)=$&th fall=1 from=$&t1
+meas tran b1eend find v(b1e) when v(p1e)=$&th fall=1 from=$&t1
+meas tran b2end find v(b2) when v(p2)=$&th fall=1 from=$&t2
+meas tran b2eend find v(b2e) when v(p2e)=$&th fall=1 from=$&t2
 let boost_start_vdd = mn(mn(b1pk, b1epk), mn(b2pk, b2epk))/vs
 let boost_end_vdd = mn(mn(b1end, b1eend), mn(b2end, b2eend))/vs
 echo boost_start_vdd = $&boost_start_vdd
 echo boost_end_vdd = $&boost_end_vdd
 
-* boosted edges, 10 to 90 % of each output's own peak
+* boosted edges, rises 10 to 90 % of each output's own peak, falls 90 to 10 % of its level
+* as the phase falls, since at ff_hot the droop takes the end level below 90 % of the peak
 let lo = 0.1*b1pk
 let hi = 0.9*b1pk
 meas tran b1r1 when v(b1)=$&lo rise=1 from=$&t0
 meas tran b1r2 when v(b1)=$&hi rise=1 from=$&t0
+let lo = 0.1*b1end
+let hi = 0.9*b1end
 meas tran b1f1 when v(b1)=$&hi fall=1 from=$&t1
 meas tran b1f2 when v(b1)=$&lo fall=1 from=$&t1
 let lo = 0.1*b1epk
 let hi = 0.9*b1epk
 meas tran b1er1 when v(b1e)=$&lo rise=1 from=$&t0
 meas tran b1er2 when v(b1e)=$&hi rise=1 from=$&t0
+let lo = 0.1*b1eend
+let hi = 0.9*b1eend
 meas tran b1ef1 when v(b1e)=$&hi fall=1 from=$&t1
 meas tran b1ef2 when v(b1e)=$&lo fall=1 from=$&t1
 let lo = 0.1*b2pk
 let hi = 0.9*b2pk
 meas tran b2r1 when v(b2)=$&lo rise=1 from=$&t1
 meas tran b2r2 when v(b2)=$&hi rise=1 from=$&t1
+let lo = 0.1*b2end
+let hi = 0.9*b2end
 meas tran b2f1 when v(b2)=$&hi fall=1 from=$&t2
 meas tran b2f2 when v(b2)=$&lo fall=1 from=$&t2
 let lo = 0.1*b2epk
 let hi = 0.9*b2epk
 meas tran b2er1 when v(b2e)=$&lo rise=1 from=$&t1
 meas tran b2er2 when v(b2e)=$&hi rise=1 from=$&t1
+let lo = 0.1*b2eend
+let hi = 0.9*b2eend
 meas tran b2ef1 when v(b2e)=$&hi fall=1 from=$&t2
 meas tran b2ef2 when v(b2e)=$&lo fall=1 from=$&t2
 let edge1 = mx(mx(b1r2 - b1r1, b1f2 - b1f1), mx(b1er2 - b1er1, b1ef2 - b1ef1))

@@ -6,8 +6,13 @@ subvolt modulator, average supply current after start-up
 
 vinp inp_s 0 {vdd/2}
 vinn inn_s 0 {vdd/2}
-vclk clk_s 0 pulse(0 {vdd} {tclk/2} 3u 3u {tclk/2-3u} {tclk})
-ven en_s 0 pwl(0 0 20u 0 23u {vdd})
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
+ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
+
+* truncation bound ten times the block benches': the 50 ns clk and en edges restart the
+* steps short at each edge, where a slow ramp carried a long step into the header's first
+* gate and newton failed (x1 within 0.1 mV and the same bits as at trtol 0.1)
+.options trtol=1
 
 .save i(vsup) i(vbias)
 .control

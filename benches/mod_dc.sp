@@ -1,19 +1,27 @@
 subvolt modulator, dc input through 100 kohm
 .param tclk=976.5625u
-.param vin_pct=0
 .include cells/subvolt.spice
 .include benches/host.inc
 .include benches/inputs.inc
 
 * differential input of vin_pct % fs around vdd/2
+* vin_pct has no default here: ngspice keeps the last .param of a name, so a default
+* in the deck would override the value that each run is given
 vinp inp_s 0 {vdd/2*(1+vin_pct/100)}
 vinn inn_s 0 {vdd/2*(1-vin_pct/100)}
-vclk clk_s 0 pulse(0 {vdd} {tclk/2} 3u 3u {tclk/2-3u} {tclk})
-ven en_s 0 pwl(0 0 20u 0 23u {vdd})
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
+ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
+
+* truncation bound ten times the block benches': the 50 ns clk and en edges restart the
+* steps short at each edge, where a slow ramp carried a long step into the header's first
+* gate and newton failed (x1 within 0.1 mV and the same bits as at trtol 0.1)
+.options trtol=1
 
 .save v(clk) v(bs) v(vdd) v(inp_s) v(inn_s)
 .control
-tran 10u 205.078125m
+* steps up to 50 us between clock edges; the edges set their own steps
+tran 10u 205.078125m 0 50u
 wrdata bitstream.txt v(clk) v(bs) v(vdd) v(inp_s,inn_s)
+rusage all
 .endc
 .end

@@ -1,19 +1,29 @@
 subvolt modulator, 4 hz sine at -6 dbfs through 100 kohm
 .param tclk=976.5625u
 .param amp_pct=50
+
 .include cells/subvolt.spice
 .include benches/host.inc
 .include benches/inputs.inc
 
-* differential sine around vdd/2, starting after 30 clocks
-vinp inp_s 0 sin({vdd/2} {vdd/4*amp_pct/50} 4 {30*tclk})
-vinn inn_s 0 sin({vdd/2} {-vdd/4*amp_pct/50} 4 {30*tclk})
-vclk clk_s 0 pulse(0 {vdd} {tclk/2} 3u 3u {tclk/2-3u} {tclk})
-ven en_s 0 pwl(0 0 20u 0 23u {vdd})
+* differential sine around vdd/2, rising through zero at 95.5 clocks
+* the first sinc3 word is centred there, so the 65 words of the run track from the
+* zero crossing, where the slope is steepest, to just short of the peak
+vinp inp_s 0 sin({vdd/2} {vdd/4*amp_pct/50} 4 0 0 -134.3)
+vinn inn_s 0 sin({vdd/2} {-vdd/4*amp_pct/50} 4 0 0 -134.3)
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
+ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
+
+* truncation bound ten times the block benches': the 50 ns clk and en edges restart the
+* steps short at each edge, where a slow ramp carried a long step into the header's first
+* gate and newton failed (x1 within 0.1 mV and the same bits as at trtol 0.1)
+.options trtol=1
 
 .save v(clk) v(bs) v(vdd) v(inp_s) v(inn_s)
 .control
-tran 10u 312.5m
+* steps up to 50 us between clock edges; the edges set their own steps
+tran 10u 250.1m 0 50u
 wrdata bitstream.txt v(clk) v(bs) v(vdd) v(inp_s,inn_s)
+rusage all
 .endc
 .end

@@ -1,32 +1,25 @@
 .subckt booster in out slp vdda vss vbp
 
-* input delay
-* the plate must move only after the output stage has turned, on both edges
-xd1n d1 in vss vss sg13_lv_nmos w=0.3u l=0.5u
-xd1p d1 in vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xd1c d1 vss cap_cmim w=7u l=7u
-cd1b d1 vss 1.1f
-xd2n dly d1 vss vss sg13_lv_nmos w=0.3u l=0.5u
-xd2p dly d1 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-cdly dly vss 2f
+* input inverted
+xin inb in vss vss sg13_lv_nmos w=0.3u l=0.5u
+xip inb in vdda vbp sg13_lv_pmos w=0.9u l=0.5u
+cinb inb vss 2f
 
-* output stage gate, low while in or its delayed copy is high
-xg1n gate in vss vss sg13_lv_nmos w=0.3u l=0.5u
-xg2n gate dly vss vss sg13_lv_nmos w=0.3u l=0.5u
+* output stage gate, low while in or the plate is high
+* rise only once the plate is down: the output pmos gate reaches vdda only, so while boosted
+* it would conduct from the boost node into the pull-down
+* no nmos on the plate, since the plate is high only while in is high
 xg1p gm in vdda vbp sg13_lv_pmos w=1.8u l=0.5u
-xg2p gate dly gm vbp sg13_lv_pmos w=1.8u l=0.5u
+xg2p gate plate gm vbp sg13_lv_pmos w=1.8u l=0.5u
+xgn gate in vss vss sg13_lv_nmos w=0.6u l=0.5u
 cgate gate vss 2f
 
-* plate drive, high while both are high
-xa1n an in am vss sg13_lv_nmos w=0.6u l=0.5u
-xa2n am dly vss vss sg13_lv_nmos w=0.6u l=0.5u
-xa1p an in vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xa2p an dly vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-can an vss 2f
-xpln plate an pm vss sg13_lv_nmos w=0.6u l=0.5u
-xpl2n pm an vss vss sg13_lv_nmos w=0.6u l=0.5u
-xplp plate an pp vbp sg13_lv_pmos w=1.8u l=0.5u
-xpl2p pp an vdda vbp sg13_lv_pmos w=1.8u l=0.5u
+* plate drive, high while inb and the gate are low
+* rise only once the gate is low, so the pull-down is off before the boost
+* no nmos on the gate, since the gate is high only while inb is high
+xp1p pm inb vdda vbp sg13_lv_pmos w=1.8u l=0.5u
+xp2p plate gate pm vbp sg13_lv_pmos w=1.8u l=0.5u
+xpn plate inb vss vss sg13_lv_nmos w=0.6u l=0.5u
 
 * boost capacitor, top plate on the boosted node
 * 2.6 pf lifts the node to about 1.9 vdda against about 150 ff of load and well, and keeps

@@ -3,14 +3,14 @@
 * gate drive, nand of the bit and ena
 * the nMOS stack is short and two high, because sg13_lv nMOS leak least at
 * l = 0.13u and this stack is the only vdd path of the first stage in sleep
+* one ena device for both sides, since q and qb are never high together for long
 xpgp gp q vdd vdd sg13_lv_pmos w=1u l=1u
 xpgpe gp ena vdd vdd sg13_lv_pmos w=1u l=1u
-xngp gp q ngp vss sg13_lv_nmos w=1u l=0.5u
-xngpe ngp ena vss vss sg13_lv_nmos w=1u l=0.5u
+xngp gp q ng vss sg13_lv_nmos w=1u l=0.5u
 xpgn gn qb vdd vdd sg13_lv_pmos w=1u l=1u
 xpgne gn ena vdd vdd sg13_lv_pmos w=1u l=1u
-xngn gn qb ngn vss sg13_lv_nmos w=1u l=0.5u
-xngne ngn ena vss vss sg13_lv_nmos w=1u l=0.5u
+xngn gn qb ng vss sg13_lv_nmos w=1u l=0.5u
+xnge ng ena vss vss sg13_lv_nmos w=1u l=0.5u
 
 * output drivers
 * the pMOS is sized for 0.01% settling of 0.7 pF in 20 us at ss_cold (about

@@ -47,10 +47,9 @@ xms1n h1n b1e o1n vss sg13_lv_nmos w=0.3u l=1u
 xctp o1p t2n cap_cmim w=25.68u l=25.68u
 xctn o1n t2p cap_cmim w=25.68u l=25.68u
 
-* a2, two amplifiers in parallel, shorted input to output in early phase 1
+* a2, twice a1, shorted input to output in early phase 1
 * twice a1's transconductance puts the second pole on x1 above the loop's crossover
-xa2a t2p t2n x1p x1n vdda vss vbp fdamp
-xa2b t2p t2n x1p x1n vdda vss vbp fdamp
+xa2 t2p t2n x1p x1n vdda vss vbp fdamp units=2
 xms2p t2p b1e x1p vss sg13_lv_nmos w=0.3u l=1u
 xms2n t2n b1e x1n vss sg13_lv_nmos w=0.3u l=1u
 

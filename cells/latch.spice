@@ -28,6 +28,7 @@ cp1en p1en vss 2f
 * inv12 and inv13, regeneration in early phase 1
 * l = 1u gives the most current at ss_cold for the area; no static current
 * once a and b have reached the rails
+* keep a switch for each side: a shared source node would bridge a and b in phase 2
 xp12s p12 p1en vdda vbp sg13_lv_pmos w=2u l=0.5u
 xp12 a b p12 vbp sg13_lv_pmos w=2u l=1u
 xn12 a b n12 vss sg13_lv_nmos w=1u l=1u
@@ -40,18 +41,11 @@ xn13s n13 p1e vss vss sg13_lv_nmos w=1u l=0.5u
 * a and b shorted from the end of early phase 1 to the end of phase 1
 * start each phase 2 from the middle: at ss_cold the pre-amplifiers' output time constant is
 * milliseconds, and from the rails the last decision would win
-* the window is a nor of p1n and p1e, so it never opens as phase 1 starts: p1e rises with p1,
-* before p1n falls
-xwn1 eqg p1n vss vss sg13_lv_nmos w=0.3u l=0.5u
-xwn2 eqg p1e vss vss sg13_lv_nmos w=0.3u l=0.5u
-xwp1 eqg p1n eqm vbp sg13_lv_pmos w=0.9u l=0.5u
-xwp2 eqm p1e vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-ceqg eqg vss 2f
-xwin eqgn eqg vss vss sg13_lv_nmos w=0.3u l=0.5u
-xwip eqgn eqg vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-ceqgn eqgn vss 2f
-xeqn a eqg b vss sg13_lv_nmos w=1u l=0.5u
-xeqp a eqgn b vbp sg13_lv_pmos w=2u l=0.5u
+* gate the short on p1e and p1n, never p1: p1e rises with p1 and before p1n falls, so it stays open as phase 1 starts
+* p1n at both ends, so that a and b carry equal loads in both phases
+xeq1 a p1n eq1 vbp sg13_lv_pmos w=2u l=0.5u
+xeq2 eq1 p1e eq2 vbp sg13_lv_pmos w=2u l=0.5u
+xeq3 eq2 p1n b vbp sg13_lv_pmos w=2u l=0.5u
 
 * inv14 and inv15, hold stage transparent in early phase 1, so q is held before a and b are shorted
 xp14 p14 a vdda vbp sg13_lv_pmos w=2u l=1u
@@ -63,15 +57,13 @@ xp15s qb p1en p15 vbp sg13_lv_pmos w=2u l=0.5u
 xn15s qb p1e n15 vss sg13_lv_nmos w=1u l=0.5u
 xn15 n15 b vss vss sg13_lv_nmos w=1u l=1u
 
-* inv16 and inv17, keeper in phase 2
-xp16 p16 q vdda vbp sg13_lv_pmos w=1u l=1u
-xp16s qb p2n p16 vbp sg13_lv_pmos w=1u l=0.5u
-xn16s qb p2 n16 vss sg13_lv_nmos w=1u l=0.5u
-xn16 n16 q vss vss sg13_lv_nmos w=1u l=1u
-xp17 p17 qb vdda vbp sg13_lv_pmos w=1u l=1u
-xp17s q p2n p17 vbp sg13_lv_pmos w=1u l=0.5u
-xn17s q p2 n17 vss sg13_lv_nmos w=1u l=0.5u
-xn17 n17 qb vss vss sg13_lv_nmos w=1u l=1u
+* inv16 and inv17, keeper
+* keep q driven between phases: left floating for 27 us at ff, 0.36 V and 70 C, it reversed in phase 2
+* narrow and long, so that the hold stage overrides it
+xp16 q qb vdda vbp sg13_lv_pmos w=0.15u l=2u
+xn16 q qb vss vss sg13_lv_nmos w=0.15u l=2u
+xp17 qb q vdda vbp sg13_lv_pmos w=0.15u l=2u
+xn17 qb q vss vss sg13_lv_nmos w=0.15u l=2u
 
 * wire
 cwa a vss 2f

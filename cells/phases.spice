@@ -1,105 +1,64 @@
 .subckt phases ckg p1 p1e p2 p2e p1n p2n g1n g2n ena vdda vdd vss vbp
 
-* clock into the vdda domain
-xi0n c0b ckg vss vss sg13_lv_nmos w=0.3u l=0.5u
-xi0p c0b ckg vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-cc0b c0b vss 2f
-xi1n c0 c0b vss vss sg13_lv_nmos w=0.3u l=0.5u
-xi1p c0 c0b vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-cc0 c0 vss 2f
+* clock inverted
+* ckg drives vdda logic directly; it sits a few mv above vdda, which only turns the pmos harder off
+xkn k ckg vss vss sg13_lv_nmos w=0.3u l=0.5u
+xkp k ckg vdda vbp sg13_lv_pmos w=0.9u l=0.5u
+ck k vss 2f
 
-* early delay, two cells
-* each cell is the booster's stacked driver at its smallest, loaded by 0.34 pF so the delays track the boosted edges
-xda1n1 da1 c0 da1n vss sg13_lv_nmos w=0.15u l=0.5u
-xda1n2 da1n c0 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xda1p1 da1 c0 da1p vbp sg13_lv_pmos w=0.45u l=0.5u
-xda1p2 da1p c0 vdda vbp sg13_lv_pmos w=0.45u l=0.5u
-xda1c da1 vss cap_cmim w=15u l=15u
-cda1 da1 vss 2f
-xda2n1 da2 da1 da2n vss sg13_lv_nmos w=0.15u l=0.5u
-xda2n2 da2n da1 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xda2p1 da2 da1 da2p vbp sg13_lv_pmos w=0.45u l=0.5u
-xda2p2 da2p da1 vdda vbp sg13_lv_pmos w=0.45u l=0.5u
-xda2c da2 vss cap_cmim w=15u l=15u
-cda2 da2 vss 2f
+* early delay
+* one cell on a sharp edge ramps nearly linearly, which the simulator crosses in few points
+* narrow long devices like the booster's drivers, so the delays track the boosted edges;
+* pmos 0.6 um so that rise and fall delays agree
+xdan ra ckg vss vss sg13_lv_nmos w=0.15u l=1u
+xdap ra ckg vdda vbp sg13_lv_pmos w=0.6u l=1u
+xdac ra vss cap_cmim w=25u l=25u
+cra ra vss 2f
 
 * squaring
-xi2n c1b da2 vss vss sg13_lv_nmos w=0.3u l=0.5u
-xi2p c1b da2 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-cc1b c1b vss 2f
-xi3n c1 c1b vss vss sg13_lv_nmos w=0.3u l=0.5u
-xi3p c1 c1b vdda vbp sg13_lv_pmos w=0.9u l=0.5u
+xc1n c1 ra vss vss sg13_lv_nmos w=0.3u l=0.5u
+xc1p c1 ra vdda vbp sg13_lv_pmos w=0.9u l=0.5u
 cc1 c1 vss 2f
+xc1bn c1b c1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xc1bp c1b c1 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
+cc1b c1b vss 2f
 
-* non-overlap delay, four cells
-* aimed at about 12 us at ss_cold, half the 24.4 us dead-time limit
-xdb1n1 db1 c1 db1n vss sg13_lv_nmos w=0.15u l=0.5u
-xdb1n2 db1n c1 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdb1p1 db1 c1 db1p vbp sg13_lv_pmos w=0.45u l=0.5u
-xdb1p2 db1p c1 vdda vbp sg13_lv_pmos w=0.45u l=0.5u
-xdb1c db1 vss cap_cmim w=15u l=15u
-cdb1 db1 vss 2f
-xdb2n1 db2 db1 db2n vss sg13_lv_nmos w=0.15u l=0.5u
-xdb2n2 db2n db1 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdb2p1 db2 db1 db2p vbp sg13_lv_pmos w=0.45u l=0.5u
-xdb2p2 db2p db1 vdda vbp sg13_lv_pmos w=0.45u l=0.5u
-xdb2c db2 vss cap_cmim w=15u l=15u
-cdb2 db2 vss 2f
-xdb3n1 db3 db2 db3n vss sg13_lv_nmos w=0.15u l=0.5u
-xdb3n2 db3n db2 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdb3p1 db3 db2 db3p vbp sg13_lv_pmos w=0.45u l=0.5u
-xdb3p2 db3p db2 vdda vbp sg13_lv_pmos w=0.45u l=0.5u
-xdb3c db3 vss cap_cmim w=15u l=15u
-cdb3 db3 vss 2f
-xdb4n1 db4 db3 db4n vss sg13_lv_nmos w=0.15u l=0.5u
-xdb4n2 db4n db3 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdb4p1 db4 db3 db4p vbp sg13_lv_pmos w=0.45u l=0.5u
-xdb4p2 db4p db3 vdda vbp sg13_lv_pmos w=0.45u l=0.5u
-xdb4c db4 vss cap_cmim w=15u l=15u
-cdb4 db4 vss 2f
+* non-overlap delay
+* aimed at about seven boosted edges at ff_hot; ss_cold then sits near 6 us, a quarter of the 24.4 us limit
+xdbn rb c1b vss vss sg13_lv_nmos w=0.15u l=1u
+xdbp rb c1b vdda vbp sg13_lv_pmos w=0.6u l=1u
+xdbc rb vss cap_cmim w=32u l=32u
+crb rb vss 2f
 
 * squaring
-xi4n c2b db4 vss vss sg13_lv_nmos w=0.3u l=0.5u
-xi4p c2b db4 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
+xc2bn c2b rb vss vss sg13_lv_nmos w=0.3u l=0.5u
+xc2bp c2b rb vdda vbp sg13_lv_pmos w=0.9u l=0.5u
 cc2b c2b vss 2f
-xi5n c2 c2b vss vss sg13_lv_nmos w=0.3u l=0.5u
-xi5p c2 c2b vdda vbp sg13_lv_pmos w=0.9u l=0.5u
+xc2n c2 c2b vss vss sg13_lv_nmos w=0.3u l=0.5u
+xc2p c2 c2b vdda vbp sg13_lv_pmos w=0.9u l=0.5u
 cc2 c2 vss 2f
 
-* phase 1 rises after the late tap, the early copy falls with the clock
-xap11n ap1a c1 ap1m vss sg13_lv_nmos w=0.6u l=0.5u
-xap12n ap1m c2 vss vss sg13_lv_nmos w=0.6u l=0.5u
-xap11p ap1a c1 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xap12p ap1a c2 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-cap1a ap1a vss 2f
-xap13n p1 ap1a vss vss sg13_lv_nmos w=0.6u l=0.5u
-xap13p p1 ap1a vdda vbp sg13_lv_pmos w=1.8u l=0.5u
+* phase 1 and its early copy, nors on the inverted taps
+* both rise through the shared pmos on c2b, so p1e rises with p1 and before p1n falls
+xq1s q1 c2b vdda vbp sg13_lv_pmos w=3.6u l=0.5u
+xp1p p1 c1b q1 vbp sg13_lv_pmos w=1.8u l=0.5u
+xp1n1 p1 c1b vss vss sg13_lv_nmos w=0.6u l=0.5u
+xp1n2 p1 c2b vss vss sg13_lv_nmos w=0.6u l=0.5u
 cp1 p1 vss 2f
-xap1e1n ap1ea c0 ap1em vss sg13_lv_nmos w=0.6u l=0.5u
-xap1e2n ap1em c2 vss vss sg13_lv_nmos w=0.6u l=0.5u
-xap1e1p ap1ea c0 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xap1e2p ap1ea c2 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-cap1ea ap1ea vss 2f
-xap1e3n p1e ap1ea vss vss sg13_lv_nmos w=0.6u l=0.5u
-xap1e3p p1e ap1ea vdda vbp sg13_lv_pmos w=1.8u l=0.5u
+xp1ep p1e k q1 vbp sg13_lv_pmos w=1.8u l=0.5u
+xp1en1 p1e k vss vss sg13_lv_nmos w=0.6u l=0.5u
+xp1en2 p1e c2b vss vss sg13_lv_nmos w=0.6u l=0.5u
 cp1e p1e vss 2f
 
-* phase 2 from the inverted taps
-xap21n ap2a c1b ap2m vss sg13_lv_nmos w=0.6u l=0.5u
-xap22n ap2m c2b vss vss sg13_lv_nmos w=0.6u l=0.5u
-xap21p ap2a c1b vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xap22p ap2a c2b vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-cap2a ap2a vss 2f
-xap23n p2 ap2a vss vss sg13_lv_nmos w=0.6u l=0.5u
-xap23p p2 ap2a vdda vbp sg13_lv_pmos w=1.8u l=0.5u
+* phase 2 and its early copy, nors on the taps
+xq2s q2 c2 vdda vbp sg13_lv_pmos w=3.6u l=0.5u
+xp2p p2 c1 q2 vbp sg13_lv_pmos w=1.8u l=0.5u
+xp2n1 p2 c1 vss vss sg13_lv_nmos w=0.6u l=0.5u
+xp2n2 p2 c2 vss vss sg13_lv_nmos w=0.6u l=0.5u
 cp2 p2 vss 2f
-xap2e1n ap2ea c0b ap2em vss sg13_lv_nmos w=0.6u l=0.5u
-xap2e2n ap2em c2b vss vss sg13_lv_nmos w=0.6u l=0.5u
-xap2e1p ap2ea c0b vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xap2e2p ap2ea c2b vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-cap2ea ap2ea vss 2f
-xap2e3n p2e ap2ea vss vss sg13_lv_nmos w=0.6u l=0.5u
-xap2e3p p2e ap2ea vdda vbp sg13_lv_pmos w=1.8u l=0.5u
+xp2ep p2e ckg q2 vbp sg13_lv_pmos w=1.8u l=0.5u
+xp2en1 p2e ckg vss vss sg13_lv_nmos w=0.6u l=0.5u
+xp2en2 p2e c2 vss vss sg13_lv_nmos w=0.6u l=0.5u
 cp2e p2e vss 2f
 
 * inverted phases

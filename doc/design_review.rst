@@ -94,3 +94,25 @@ A second reading of the plan against the specification found two cases in power-
      - serious
      - The header's enable latch is cleared at once by en low, whatever clk does, and is set only while clk is low, so that no runt phase reaches the switches at turn-on.
      - mod_sleep (sleep_current), run first with clk stopped high before en falls and then with clk running, the larger current being its figure
+
+Review of the first circuits
+----------------------------
+
+The first whole modulator was read against its netlists and waveforms, and its short benches were run at two crossings of the specification's ranges. The findings handled in this landing are below. The others (INT1's loss of state, the stability bench's ideal boosted gates, the startup bench's reading instant and the power-down current at ff_hot) stay open in the pending list or under their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 40 20
+
+   * - Case
+     - Severity
+     - Handling in this project
+     - Covered by
+   * - mod_dc defined its own vin_pct after the value that signoff writes for a row, and ngspice keeps the later definition, so function_corners ran at 0% FS instead of plus and minus 50%.
+     - serious
+     - The deck has no default for vin_pct, and the post script prints in_pct, the input that each run saw. The main job passes its input with --at.
+     - mod_dc (function_corners), whose run logs show in_pct
+   * - Whole-modulator runs were far over budget, at 29 to 35 s of CPU a clock, so CI stopped mod_dc and mod_sine after 3 minutes.
+     - serious
+     - The logic cells were cut from 391 to 254 devices, and the modulator decks drive clk and en with 50 ns edges and run at trtol 1, which halves the time points of a clock. A clock costs 9.4 to 11.4 s, still over the 8 s budget, which stays in the pending list. CI runs the sine to its end and still stops mod_dc.
+     - mod_sine (function_typical) in CI; the failure note Whole-modulator clock over its CPU budget

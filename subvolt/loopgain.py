@@ -60,11 +60,10 @@ CM = Break("fdamp", (("xn5", "g"), ("xp5", "g"), ("xn6", "g"), ("xp6", "g")), "c
 # cut, the path through c_f, c_h, a1 and a2 inverts twice and closes a positive common-mode loop of its own
 INT1_OPEN = (INT1_P, INT1_N)
 
-# a2 is two amplifiers in parallel, whose common-mode loops close through the same outputs
 LOOPS = (
     Loop("int1", 2, ("xint1", "xint1"), (INT1_P, INT1_N), (1, -1)),
     Loop("cm_a1", 2, ("xint1.xa1",), (CM,), (1,), INT1_OPEN),
-    Loop("cm_a2", 2, ("xint1.xa2a", "xint1.xa2b"), (CM, CM), (1, 1), INT1_OPEN),
+    Loop("cm_a2", 2, ("xint1.xa2",), (CM,), (1,), INT1_OPEN),
     Loop("int2", 1, ("xint2", "xint2"), (INT2_P, INT2_N), (1, -1)),
     Loop("cm_a3", 1, ("xint2.xa3",), (CM,), (1,)),
 )
@@ -82,7 +81,7 @@ OPEN_HENRY = "1e12"
 
 OP_NODES = {
     2: ("vdda", "vinv", "x1p", "x1n", "xint1.sp", "xint1.sn", "xint1.h1p", "xint1.h1n", "xint1.o1p", "xint1.o1n",
-        "xint1.t2p", "xint1.t2n", "xint1.xa1.cmb", "xint1.xa2a.cmb", "xint1.xa2b.cmb", "x2p", "x2n"),
+        "xint1.t2p", "xint1.t2n", "xint1.xa1.cmb", "xint1.xa2.cmb", "x2p", "x2n"),
     1: ("vdda", "vinv", "x1p", "x1n", "xint2.s2p", "xint2.s2n", "x2p", "x2n", "xint2.xa3.cmb"),
 }
 
@@ -118,7 +117,7 @@ xlatch x2p x2n p1 p1n p1e p2 p2n q qb vdda 0 vbp latch
 
 
 def parse_blocks(text):
-    """Subcircuit blocks of a flat netlist by name, as (ports, body lines); identical repeats are merged."""
+    """Subcircuit blocks of a flat netlist by name, as (ports, body lines, parameter defaults); identical repeats are merged."""
     blocks = {}
     current = None
     for raw in text.splitlines():
@@ -137,14 +136,15 @@ def parse_blocks(text):
                 raise NetlistError(f"subcircuit {words[1]} opens inside {current[0]}")
             if len(words) < 2:
                 raise NetlistError("a .subckt line has no name")
-            current = (words[1].lower(), [word.lower() for word in words[2:] if "=" not in word], [])
+            current = (words[1].lower(), [word.lower() for word in words[2:] if "=" not in word], [],
+                       [word for word in words[2:] if "=" in word])
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(".ends with no open subcircuit")
-            name, ports, body = current
-            if name in blocks and blocks[name] != (ports, body):
+            name, ports, body, defaults = current
+            if name in blocks and blocks[name] != (ports, body, defaults):
                 raise NetlistError(f"subcircuit {name} is defined twice, differently")
-            blocks[name] = (ports, body)
+            blocks[name] = (ports, body, defaults)
             current = None
         elif current is not None:
             current[2].append(line)
@@ -159,8 +159,8 @@ def parse_blocks(text):
 
 def write_blocks(blocks):
     text = []
-    for name, (ports, body) in blocks.items():
-        text.append(f".subckt {name} {' '.join(ports)}")
+    for name, (ports, body, defaults) in blocks.items():
+        text.append(" ".join([".subckt", name, *ports, *defaults]))
         text.extend(body)
         text.append(f".ends {name}\n")
     return "\n".join(text)
@@ -178,7 +178,7 @@ def move_terminal(blocks, block, instance, terminal, old, new):
     """Rename net old to new on one terminal of one instance line of a block."""
     if block not in blocks:
         raise NetlistError(f"subcircuit {block} is not in the netlist")
-    ports, body = blocks[block]
+    body = blocks[block][1]
     for index, line in enumerate(body):
         words = line.split()
         if words[0].lower() != instance:
@@ -205,7 +205,7 @@ def move_terminal(blocks, block, instance, terminal, old, new):
 
 def insert_break(blocks, cut):
     """Move the chosen terminals to net_brk and join the two by a 0 V source, with a current source at net."""
-    ports, body = blocks.get(cut.block, (None, None))
+    body = blocks.get(cut.block, (None, None))[1]
     if body is None:
         raise NetlistError(f"subcircuit {cut.block} is not in the netlist")
     if any(line.split()[0].lower() == f"vbrk_{cut.net}" for line in body):
@@ -218,7 +218,7 @@ def insert_break(blocks, cut):
 
 def insert_open_break(blocks, cut, henry=OPEN_HENRY):
     """Move the chosen terminals to net_brk and join the two by an inductor, closed at DC and open for AC."""
-    ports, body = blocks.get(cut.block, (None, None))
+    body = blocks.get(cut.block, (None, None))[1]
     if body is None:
         raise NetlistError(f"subcircuit {cut.block} is not in the netlist")
     if any(line.split()[0].lower() in (f"vbrk_{cut.net}", f"lbrk_{cut.net}") for line in body):

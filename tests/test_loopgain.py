@@ -151,6 +151,13 @@ def test_missing_names_fail():
         loopgain.parse_blocks(NETLIST + NETLIST.replace("w=0.15u", "w=0.3u"))
 
 
+def test_subcircuit_parameter_defaults_survive_the_rewrite():
+    scaled = NETLIST.replace("vdda vss vbp\n", "vdda vss vbp units=1\n", 1)
+    text = loopgain.broken_netlist(scaled + WHOLE[len(NETLIST):])
+    assert ".subckt fdamp inp inn outp outn vdda vss vbp units=1" in text.splitlines()
+    assert loopgain.parse_blocks(text)["fdamp"][0] == ["inp", "inn", "outp", "outn", "vdda", "vss", "vbp"]
+
+
 def test_open_break_puts_an_inductor_in_series():
     blocks = loopgain.parse_blocks(NETLIST)
     loopgain.insert_open_break(blocks, loopgain.INT1_P)

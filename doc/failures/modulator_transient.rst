@@ -28,3 +28,5 @@ Fix
 The options are now gear, reltol 1e-4 and trtol 0.1, with the default chgtol. The tighter truncation-error bound keeps the steps short as a logic edge starts, so the first Newton attempt does not fail. Over eight step arguments the header and phases then never stop, and a 10-clock run of the whole modulator at tt on 20% FS went through. In that run x1 moved by +61 and -41 mV at each transfer, as b1 (vin - dacp + dacn) gives, and bs was high in 6 of 10 clocks.
 
 The cost is CPU time. The run took 560 s for 10 clocks, about 56 s a clock against the plan's 2.3 s. After the later fixes to INT2 and the latch the same 10 clocks took 290 s. A whole 210-clock mod_dc run at tt on 0% FS, made after the INT2 fix and before the latch fix, took about 90 CPU minutes and read 0.00% FS. Nearly all points fall in the 5 us after each clk edge (about 1,000 points an edge), and 90% of the time is model evaluation. The 210-clock and 320-clock rows therefore stand in the pending list. Fewer logic devices and fewer switching nodes an edge are the way to the budget.
+
+Every such stop met later fell 1.7 to 2 us into a 3 us fall of the bench's clk or on the rise of en, as the pin crossed the threshold of the header's first gate after a quiet stretch of long steps. The modulator decks now drive clk and en with 50 ns edges, whose breakpoints restart the steps short as the header switches, and run at trtol 1 (see Whole-modulator clock over its CPU budget).

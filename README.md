@@ -32,34 +32,40 @@ Block diagram
 Results
 -------
 
-The figures below come from the CI run of this landing (`signoff run signoff/subvolt.toml`, about 20 minutes in all) on the schematic, with estimated wire loads and MIM plate parasitics and no layout. No figure comes from the model yet, because the model is not built. A row that is not met stands in `signoff/pending` with its best figure.
+The figures below are from the schematic, with estimated wire loads and MIM plate parasitics and no layout, each from `signoff sim signoff/subvolt.toml BENCH --corner CORNER` on the netlist of this landing, and CI's `signoff run` repeats every row it holds. No figure comes from the model yet, because the model is not built. A row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Active supply current (nA) | 400 or less at tt | 329.3 | | | mod_current |
-| Powered-down current (nA) | 3 or less | 0.49 | 0.087 | 19.8 (missed) | mod_sleep |
-| INT1 output common mode, 8 clocks after enable (mV) | 10 or less | 0.0007 | 0.0010 | 0.0013 | mod_startup |
-| INT2 output common mode, 8 clocks after enable (mV) | 10 or less | 0.024 | 0.304 | 0.330 | mod_startup |
-| Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0009 | 0.439 | 0.0009 | mod_startup |
-| Boosted level, 8 clocks after enable (%) | 5 or less | 0.015 | 0.003 | 0.012 | mod_startup |
-| INT1 input-referred offset under mismatch, 20 samples at tt (% FS) | within 1.5 | -0.23 to 0.26 | | | int1_offset |
-| INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | -0.61 | -3.75 (missed) | -27.8 (missed) | int1_offset |
-| INT1 phase margin (deg) | 45 or more | 46.5 | 46.3 | 46.1 | stability |
+| Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.83 | | | mod_sine |
+| DC error at plus or minus 50% FS (% FS) | within 2 | +1.10 at +50% (3 us clk edges, trtol 0.1) | +0.042 at +50% | +5.01 at -50% (missed) | mod_dc, by hand |
+| Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.006 | | | mod_dc, by hand |
+| Active supply current (nA) | 400 or less at tt | 327.8 | | | mod_current |
+| Powered-down current (nA) | 3 or less | 0.46 | 0.082 | 18.5 (missed) | mod_sleep |
+| INT1 output common mode, 8 clocks after enable (mV) | 10 or less | 0.0007 | 0.0008 | 0.0013 | mod_startup |
+| INT2 output common mode, 8 clocks after enable (mV) | 10 or less | 0.048 | 0.269 | 0.338 | mod_startup |
+| Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0009 | 0.420 | 0.0010 | mod_startup |
+| Boosted level, 8 clocks after enable (%) | 5 or less | 0.014 | 0.003 | 0.011 | mod_startup |
+| INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.21 to 0.30 | -0.74 to 0.50 | -0.27 to 0.34 | int1_offset |
+| INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | -0.63 | -3.72 (missed) | -27.8 (missed) | int1_offset |
+| INT1 phase margin (deg) | 45 or more | 46.5 | 46.4 | 46.1 | stability |
 | INT2 phase margin (deg) | 45 or more | 92.0 | 90.7 | 96.9 | stability |
 | Common-mode loop phase margin, worst amplifier (deg) | 45 or more | 84.7 | 91.6 | 80.5 | stability |
-| Non-overlap dead time (% of a half period) | 5 or less | 0.25 | 3.19 | 0.07 | clocks |
-| Non-overlap gap over the slowest boosted edge | 3 or more | 16.3 | 27.6 | 11.1 | clocks |
+| Non-overlap dead time (% of a half period) | 5 or less | 0.14 | 1.25 | 0.039 | clocks |
+| Non-overlap gap over the slowest boosted edge | 3 or more | 8.61 | 12.4 | 7.17 | clocks |
 | Boosted level at the start of a phase (VDD) | 1.8 or more | 1.93 | 1.94 | 1.91 | clocks |
-| Boosted level at the end of a phase (VDD) | 1.6 or more | 1.88 | 1.93 | 1.64 | clocks |
+| Boosted level at the end of a phase (VDD) | 1.6 or more | 1.87 | 1.93 | 1.64 | clocks |
 | Header drop at active current (mV) | 10 or less | 0.77 | 1.17 | 8.40 | header |
-| Header off leakage (nA) | 1.5 or less | 0.21 | 0.0067 | 10.9 (missed) | header |
-| Comparator decision for 1 mV (us) | 20 or less | 0.62 | 1.31 | 0.46 | latch |
+| Header off leakage (nA) | 1.5 or less | 0.20 | 0.0062 | 9.89 (missed) | header |
+| Comparator decision for 1 mV (us) | 20 or less | 0.61 | 1.20 | 0.45 | latch |
 | fdamp DC gain (dB) | 24 or more | 40.4 | 43.5 | 32.5 | fdamp |
 | fdamp supply current (nA) | | 77.6 | 1.88 | 874 | fdamp |
+| CPU time of one modulator clock (s) | 8 or less | 10.6 (missed) | 11.4 (missed) | 9.4 (missed) | mod_dc, by hand |
 
-Each amplifier is one fdamp, except A2, which is two in parallel, so the fdamp row gives the gain and current of A1 and A3 and half the current of A2.
+Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2.
 
-The whole modulator runs on transistors at every corner with the options in `signoff/subvolt.toml` (gear, reltol 1e-4, trtol 0.1). One 210-clock mod_dc run at tt on 0% FS, made by hand on the schematic with the same deck and the netlist of this landing before its last latch and booster changes, took about 90 CPU minutes against the budget of 8, and its sinc3 word was 131072, 0.00% FS, with bs in a steady 0011 pattern. Other runs by hand on the schematic took 29 to 56 s of CPU a clock. At that cost the 320-clock mod_sine run takes about 2.6 to 5 CPU hours, so CI starts mod_dc and mod_sine and stops them after 3 minutes, and their rows (offset, function_corners and function_typical) are not met yet. A hand run of the INT1 bench at ff_hot on the schematic puts the held-plate leakage at about 0.17 pA a side per mV of held x1 (8.4 pA at 50 mV), so C_F loses about 3.9% of its voltage in each phase 1, which is the INT1 step error at ff_hot. The summing-node leakage was not measured, and the hold bench that would give both to the model is not built yet.
+The DC rows come from 210-clock mod_dc runs made by hand with `--at vin_pct=V`, because CI stops mod_dc after 3 minutes (see below). At ff_hot INT1 loses part of its state in every clock (the INT1 step row), which the loop turns into a gain error. The tt point at +50% FS was run before the modulator decks took their 50 ns clk edges and trtol of 1, with 3 us edges and trtol 0.1, whose bits and x1 agree with the present options on short runs.
+
+The sine run took 2,703 s of CPU for its 256 clocks at tt, and the 210-clock mod_dc runs 2,223, 2,394 and 1,972 s at tt, ss_cold and ff_hot, each beside four to seven other simulations on the 8 cores, which slows a run by up to half. That is 9.4 to 11.4 s a clock against the budget of 8. The modulator decks drive clk and en with 50 ns edges and set trtol 1, which halves the time points of a clock, and the logic cells were cut from 391 devices to 254. The four attempts and their figures are in the failure note Whole-modulator clock over its CPU budget. At this rate CI runs the sine at tt to its end, in about 45 minutes, and stops the nine 210-clock mod_dc runs after 3 minutes, so offset and function_corners stand in the pending list with the hand runs' figures.
 
 Tools
 -----
@@ -75,7 +81,7 @@ On a fresh machine, these commands set up the Python environment and run the tes
 make setup test
 ```
 
-This one sets up and runs the main job, the modulator at tt on a DC input of 0% FS for 210 clocks, and prints the sinc3 word. It takes about 1.5 CPU hours:
+This one sets up and runs the main job, the modulator at tt on a DC input of 0% FS for 210 clocks, and prints the sinc3 word. It takes about 37 CPU minutes:
 
 ```
 make setup run
