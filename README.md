@@ -37,7 +37,7 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.83 | | | mod_sine |
-| DC error at plus or minus 50% FS (% FS) | within 2 | +1.10 at +50% (3 us clk edges, trtol 0.1) | +0.042 at +50% | +5.01 at -50% (missed) | mod_dc, by hand |
+| DC error at plus or minus 50% FS (% FS) | within 2 | +1.11 at +50% | +0.042 at +50% | +5.01 at -50% (missed) | mod_dc, by hand |
 | Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.006 | | | mod_dc, by hand |
 | Active supply current (nA) | 400 or less at tt | 327.8 | | | mod_current |
 | Powered-down current (nA) | 3 or less | 0.46 | 0.082 | 18.5 (missed) | mod_sleep |
@@ -63,9 +63,11 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 
 Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2.
 
-The DC rows come from 210-clock mod_dc runs made by hand with `--at vin_pct=V`, because CI stops mod_dc after 3 minutes (see below). At ff_hot INT1 loses part of its state in every clock (the INT1 step row), which the loop turns into a gain error. The tt point at +50% FS was run before the modulator decks took their 50 ns clk edges and trtol of 1, with 3 us edges and trtol 0.1, whose bits and x1 agree with the present options on short runs.
+The DC rows come from 210-clock mod_dc runs made by hand with `--at vin_pct=V`, because CI stops mod_dc after 3 minutes (see below). At ff_hot INT1 loses part of its state in every clock (the INT1 step row), which the loop turns into a gain error.
 
-The sine run took 2,703 s of CPU for its 256 clocks at tt, and the 210-clock mod_dc runs 2,223, 2,394 and 1,972 s at tt, ss_cold and ff_hot, each beside four to seven other simulations on the 8 cores, which slows a run by up to half. That is 9.4 to 11.4 s a clock against the budget of 8. The modulator decks drive clk and en with 50 ns edges and set trtol 1, which halves the time points of a clock, and the logic cells were cut from 391 devices to 254. The four attempts and their figures are in the failure note Whole-modulator clock over its CPU budget. At this rate CI runs the sine at tt to its end, in about 45 minutes, and stops the nine 210-clock mod_dc runs after 3 minutes, so offset and function_corners stand in the pending list with the hand runs' figures.
+The sine run took 2,703 s of CPU for its 256 clocks at tt, and the 210-clock mod_dc runs 2,223, 2,394 and 1,972 s at tt, ss_cold and ff_hot, each beside four to seven other simulations on the 8 cores, which slows a run by up to half. That is 9.4 to 11.4 s a clock against the budget of 8. The modulator decks drive clk and en with 50 ns edges and set trtol 1, which halves the time points of a clock, and the modulator was cut from 391 devices to 254. The four attempts and their figures are in the failure note Whole-modulator clock over its CPU budget. In the CI run of this landing the sine took 2,470 s of CPU and the whole of CI 2,774 s (46 minutes); CI runs the sine at tt to its end and stops the nine 210-clock mod_dc runs after 3 minutes, so offset and function_corners stand in the pending list with the hand runs' figures.
+
+A hand run of the INT1 bench at ff_hot on the schematic, made on the netlist of the previous landing, put the held-plate leakage at about 0.17 pA a side per mV of held x1 (8.4 pA at 50 mV), so C_F loses about 3.9% of its voltage in each phase 1, which is the INT1 step error at ff_hot. The summing-node leakage was not measured, and the hold bench that would give both to the model is not built yet.
 
 Tools
 -----
