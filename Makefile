@@ -4,7 +4,7 @@ PYTHON ?= python3
 # put the venv first, so that the post scripts that signoff starts find its packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test run signoff clean
+.PHONY: setup test run signoff crossings mismatch clean
 
 setup: $(VENV)/installed
 
@@ -22,6 +22,23 @@ run:
 
 signoff:
 	signoff run signoff/subvolt.toml
+
+# each block's shortest bench once at every crossing, mismatch left to the mismatch target;
+# results go to build/crossings/CORNER
+CROSSINGS = ss_hiv_cold ff_lowv_hot tt_lowv_hot tt_hiv_cold ss_bcs ff_wcs
+CROSSING_BENCHES = fdamp clocks header latch int1_offset int1_hold stability mod_startup
+
+# a missed row or a failed run at one corner does not stop the others; make fails at the end
+crossings:
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
+	done; exit $$status
+
+# int1_offset over 200 fixed-seed mismatch samples at the supply ends and 0.4 V, at typical
+mismatch:
+	status=0; for corner in tt_lowv tt tt_hiv; do \
+	  signoff sim sweeps/crossings.toml int1_offset --corner $$corner --samples 200 --seed 1 --out build/mismatch/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -2,11 +2,6 @@ latch, dac and vinv bench
 
 .param tclk = 976.5625u
 .param half = {tclk/2}
-* the dead time follows the logic speed of the corner: 20 us where the supply
-* is the slow corner's 0.36 V, 2 us elsewhere
-.param gap = {vdd < 0.38 ? 20u : 2u}
-* early phase 1 falls this much before phase 1, about what the phases block gives at each corner
-.param early = {vdd < 0.38 ? 7u : 1u}
 * set to the self-biased point of the reference inverter by the first pass
 .param vtrip = {vdd/2}
 
@@ -24,18 +19,12 @@ cbp vbp 0 1p
 vena enas 0 {vdd}
 rena enas ena 10k
 
-* phases
-vp1 p1s 0 pulse(0 {vdd} {gap} 1u 1u {half-gap-1u} {tclk})
-vp1n p1ns 0 pulse({vdd} 0 {gap} 1u 1u {half-gap-1u} {tclk})
-* early phase 1 rises 1 us ahead of phase 1, so that it is high before p1n falls, as in the phases block
-vp1e p1es 0 pulse(0 {vdd} {gap-1u} 1u 1u {half-gap-early} {tclk})
-vp2 p2s 0 pulse(0 {vdd} {half+gap} 1u 1u {half-gap-1u} {tclk})
-vp2n p2ns 0 pulse({vdd} 0 {half+gap} 1u 1u {half-gap-1u} {tclk})
-rp1 p1s p1 10k
-rp1n p1ns p1n 10k
-rp1e p1es p1e 10k
-rp2 p2s p2 10k
-rp2n p2ns p2n 10k
+* phases from the phases block, so that gaps and edges follow the corner
+vck cks 0 pulse(0 {vdd} 1u 50n 50n {half-50n} {tclk})
+rck cks ckg 10k
+cck ckg 0 20f
+vmp vdd vddp 0
+xph ckg p1 p1e p2 p2e p1n p2n g1n g2n ena vddp vddp 0 vbp phases
 
 * wire and gate load of the phase and enable nets
 cp1 p1 0 20f
@@ -43,32 +32,33 @@ cp1n p1n 0 20f
 cp1e p1e 0 20f
 cp2 p2 0 20f
 cp2n p2n 0 20f
+cp2e p2e 0 20f
 cena ena 0 20f
 
-* x2 cases, changed 50 us into phase 1; the large steps come last, because
+* x2 cases, changed 60 us after clk rises, inside phase 1; the large steps come last, because
 * the 200 us source time constant leaves 1.5% of a step at the next decision
 vx2p sx2p 0 pwl(0 {vtrip+0.0005}
-+ {1*tclk+gap+50u} {vtrip+0.0005} {1*tclk+gap+51u} {vtrip-0.0005}
-+ {2*tclk+gap+50u} {vtrip-0.0005} {2*tclk+gap+51u} {vtrip+0.0005}
-+ {3*tclk+gap+50u} {vtrip+0.0005} {3*tclk+gap+51u} {vtrip-0.0005}
-+ {4*tclk+gap+50u} {vtrip-0.0005} {4*tclk+gap+51u} {vdd/2+0.0005}
-+ {5*tclk+gap+50u} {vdd/2+0.0005} {5*tclk+gap+51u} {vdd/2-0.0005}
-+ {6*tclk+gap+50u} {vdd/2-0.0005} {6*tclk+gap+51u} {vtrip+0.0005}
-+ {7*tclk+gap+50u} {vtrip+0.0005} {7*tclk+gap+51u} {vtrip+0.0005}
-+ {8*tclk+gap+50u} {vtrip+0.0005} {8*tclk+gap+51u} {vtrip+0.0005}
-+ {9*tclk+gap+50u} {vtrip+0.0005} {9*tclk+gap+51u} {vtrip+0.025}
-+ {10*tclk+gap+50u} {vtrip+0.025} {10*tclk+gap+51u} {vtrip-0.025})
++ {1*tclk+60u} {vtrip+0.0005} {1*tclk+61u} {vtrip-0.0005}
++ {2*tclk+60u} {vtrip-0.0005} {2*tclk+61u} {vtrip+0.0005}
++ {3*tclk+60u} {vtrip+0.0005} {3*tclk+61u} {vtrip-0.0005}
++ {4*tclk+60u} {vtrip-0.0005} {4*tclk+61u} {vdd/2+0.0005}
++ {5*tclk+60u} {vdd/2+0.0005} {5*tclk+61u} {vdd/2-0.0005}
++ {6*tclk+60u} {vdd/2-0.0005} {6*tclk+61u} {vtrip+0.0005}
++ {7*tclk+60u} {vtrip+0.0005} {7*tclk+61u} {vtrip+0.0005}
++ {8*tclk+60u} {vtrip+0.0005} {8*tclk+61u} {vtrip+0.0005}
++ {9*tclk+60u} {vtrip+0.0005} {9*tclk+61u} {vtrip+0.025}
++ {10*tclk+60u} {vtrip+0.025} {10*tclk+61u} {vtrip-0.025})
 vx2n sx2n 0 pwl(0 {vtrip-0.0005}
-+ {1*tclk+gap+50u} {vtrip-0.0005} {1*tclk+gap+51u} {vtrip+0.0005}
-+ {2*tclk+gap+50u} {vtrip+0.0005} {2*tclk+gap+51u} {vtrip-0.0005}
-+ {3*tclk+gap+50u} {vtrip-0.0005} {3*tclk+gap+51u} {vtrip+0.0005}
-+ {4*tclk+gap+50u} {vtrip+0.0005} {4*tclk+gap+51u} {vdd/2-0.0005}
-+ {5*tclk+gap+50u} {vdd/2-0.0005} {5*tclk+gap+51u} {vdd/2+0.0005}
-+ {6*tclk+gap+50u} {vdd/2+0.0005} {6*tclk+gap+51u} {vtrip-0.0005}
-+ {7*tclk+gap+50u} {vtrip-0.0005} {7*tclk+gap+51u} {vtrip-0.0005}
-+ {8*tclk+gap+50u} {vtrip-0.0005} {8*tclk+gap+51u} {vtrip-0.0005}
-+ {9*tclk+gap+50u} {vtrip-0.0005} {9*tclk+gap+51u} {vtrip-0.025}
-+ {10*tclk+gap+50u} {vtrip-0.025} {10*tclk+gap+51u} {vtrip+0.025})
++ {1*tclk+60u} {vtrip-0.0005} {1*tclk+61u} {vtrip+0.0005}
++ {2*tclk+60u} {vtrip+0.0005} {2*tclk+61u} {vtrip-0.0005}
++ {3*tclk+60u} {vtrip-0.0005} {3*tclk+61u} {vtrip+0.0005}
++ {4*tclk+60u} {vtrip+0.0005} {4*tclk+61u} {vdd/2-0.0005}
++ {5*tclk+60u} {vdd/2-0.0005} {5*tclk+61u} {vdd/2+0.0005}
++ {6*tclk+60u} {vdd/2+0.0005} {6*tclk+61u} {vtrip-0.0005}
++ {7*tclk+60u} {vtrip-0.0005} {7*tclk+61u} {vtrip-0.0005}
++ {8*tclk+60u} {vtrip-0.0005} {8*tclk+61u} {vtrip-0.0005}
++ {9*tclk+60u} {vtrip-0.0005} {9*tclk+61u} {vtrip-0.025}
++ {10*tclk+60u} {vtrip-0.025} {10*tclk+61u} {vtrip+0.025})
 
 * x2 source impedance, as a stand-in for the amplifier output
 rx2p sx2p x2p 200meg
@@ -139,10 +129,13 @@ while k <= 11
     let nerr = nerr + 1
   end
   if (k > 1 & k < 8) | k = 11
+    * start the search 1 us early: $& prints six digits, 10 ns at 10 ms, and a fast
+    * corner decides within 20 ns of p1e
+    let tpd = tp - 1u
     if want > 0
-      meas tran tq when v(q)=$&vh rise=1 td=$&tp
+      meas tran tq when v(q)=$&vh rise=1 td=$&tpd
     else
-      meas tran tq when v(q)=$&vh fall=1 td=$&tp
+      meas tran tq when v(q)=$&vh fall=1 td=$&tpd
     end
     if k < 8
       let dt = tq - tp

@@ -20,7 +20,7 @@ ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
 .save v(clk) v(bs) v(vdd) v(inp_s) v(inn_s)
 .control
 * steps up to 50 us between clock edges; the edges set their own steps
-tran 10u 205.078125m 0 50u
+tran 10u 195.35m 0 50u
 wrdata bitstream.txt v(clk) v(bs) v(vdd) v(inp_s,inn_s)
 rusage all
 .endc

@@ -7,8 +7,8 @@ subvolt modulator, 4 hz sine at -6 dbfs through 100 kohm
 .include benches/inputs.inc
 
 * differential sine around vdd/2, rising through zero at 95.5 clocks
-* the first sinc3 word is centred there, so the 65 words of the run track from the
-* zero crossing, where the slope is steepest, to just short of the peak
+* the first sinc3 word is centred there, so the 43 words of the run track from the
+* zero crossing, where the slope is steepest, through 59 degrees of the sine
 vinp inp_s 0 sin({vdd/2} {vdd/4*amp_pct/50} 4 0 0 -134.3)
 vinn inn_s 0 sin({vdd/2} {-vdd/4*amp_pct/50} 4 0 0 -134.3)
 vclk clk_s 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
@@ -22,7 +22,7 @@ ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
 .save v(clk) v(bs) v(vdd) v(inp_s) v(inn_s)
 .control
 * steps up to 50 us between clock edges; the edges set their own steps
-tran 10u 250.1m 0 50u
+tran 10u 226.6m 0 50u
 wrdata bitstream.txt v(clk) v(bs) v(vdd) v(inp_s,inn_s)
 rusage all
 .endc

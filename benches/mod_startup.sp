@@ -16,16 +16,17 @@ ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vinv) v(xdut.b1) v(xdut.b2)
 .control
-tran 10u 16.1m
+tran 10u 16.2m
 
 * phase 1 ends at k tclk and phase 2 at (k+1/2) tclk; the eighth clock after enable is read
-* at the last phase ends before 23 us + 8 tclk, final values eight clocks later
+* 10 us before the phase ends, final values eight clocks later
+* x1 and x2 are read at the end of phase 2, where int2 and the latch take them
 let cm1 = (v(xdut.x1p)+v(xdut.x1n))/2
 let cm2 = (v(xdut.x2p)+v(xdut.x2n))/2
-meas tran cm1_8 find cm1 at=7.8025m
-meas tran cm1_16 find cm1 at=15.6150m
-meas tran cm2_8 find cm2 at=7.8025m
-meas tran cm2_16 find cm2 at=15.6150m
+meas tran cm1_8 find cm1 at=8.2908m
+meas tran cm1_16 find cm1 at=16.1033m
+meas tran cm2_8 find cm2 at=8.2908m
+meas tran cm2_16 find cm2 at=16.1033m
 meas tran vinv_8 find v(xdut.vinv) at=7.8025m
 meas tran vinv_16 find v(xdut.vinv) at=15.6150m
 meas tran b1_8 find v(xdut.b1) at=7.8025m

@@ -1,0 +1,81 @@
+int1 block, held state and step against the state
+.param tclk=976.5625u
+.param tr=1u
+.param uh=52
+
+* supplies
+vsup vdd 0 {vdd}
+vbias vbp_s 0 0
+rbp vbp_s vbp 10k
+rdda vdd vdda 10
+
+* input steps, each changed in the middle of the phase 2 before the clock that takes it:
+* six clocks at +uh build about +0.39 fs, seven hold, twelve at -uh reach -0.39 fs, seven
+* hold, then three steps at 10% fs from the negative state
+vinp sp 0 pwl(0 {vdd/2} 2.685547m {vdd/2} 2.686547m {vdd/2*(1+uh/100)} 8.544922m {vdd/2*(1+uh/100)}
++ 8.545922m {vdd/2} 15.380859m {vdd/2} 15.381859m {vdd/2*(1-uh/100)} 27.099609m {vdd/2*(1-uh/100)}
++ 27.100609m {vdd/2} 33.935547m {vdd/2} 33.936547m {vdd/2*1.1})
+vinn sn 0 pwl(0 {vdd/2} 2.685547m {vdd/2} 2.686547m {vdd/2*(1-uh/100)} 8.544922m {vdd/2*(1-uh/100)}
++ 8.545922m {vdd/2} 15.380859m {vdd/2} 15.381859m {vdd/2*(1+uh/100)} 27.099609m {vdd/2*(1+uh/100)}
++ 27.100609m {vdd/2} 33.935547m {vdd/2} 33.936547m {vdd/2*0.9})
+rinp sp vinp 100k
+rinn sn vinn 100k
+vdac dcm 0 {vdd/2}
+rdacp dcm dacp 10k
+rdacn dcm dacn 10k
+
+* phases from the bench: phase 1 while the pulse is high
+.param gap=10u early=5u
+vb1e b1e_s 0 pulse(0 {2*vdd} {gap} {tr} {tr} {tclk/2-2*gap-early} {tclk})
+vb1 b1_s 0 pulse(0 {2*vdd} {gap} {tr} {tr} {tclk/2-2*gap} {tclk})
+vb2e b2e_s 0 pulse(0 {2*vdd} {tclk/2+gap} {tr} {tr} {tclk/2-2*gap-early} {tclk})
+vb2 b2_s 0 pulse(0 {2*vdd} {tclk/2+gap} {tr} {tr} {tclk/2-2*gap} {tclk})
+vg1 g1n_s 0 pulse({vdd} 0 {gap} {tr} {tr} {tclk/2-2*gap} {tclk})
+vg2 g2n_s 0 pulse({vdd} 0 {tclk/2+gap} {tr} {tr} {tclk/2-2*gap} {tclk})
+rb1e b1e_s b1e 10k
+rb1 b1_s b1 10k
+rb2 b2_s b2 10k
+rb2e b2e_s b2e 10k
+rg1 g1n_s g1n 10k
+rg2 g2n_s g2n 10k
+
+* vinv from its own cell
+xvi vinv vdda 0 vbp vinv
+
+xdut vinp vinn dacp dacn x1p x1n vinv b1 b1e b2 g1n g2n vdd vdda 0 vbp int1
+
+* int2 sampling load
+xload x1p x1n dcm dcm x2p x2n vinv b1 b2 b2e g1n vdd vdda 0 vbp int2
+
+.save v(x1p) v(x1n) v(vdd)
+.control
+tran 10u 37.11m
+
+* x1 after the transfer of clock k, read at (k+1) tclk - 5.1 us
+let x1d = v(x1p)-v(x1n)
+meas tran xa find x1d at=9.7605m
+meas tran xb find x1d at=15.6199m
+meas tran xc find x1d at=28.3152m
+meas tran xd find x1d at=34.1746m
+meas tran xe find x1d at=37.1043m
+let vd = v(vdd)[0]
+
+* leak, the share of the state lost in a clock; the two signs cancel the offset's drift
+let dplus = (xb-xa)/6
+let dminus = (xd-xc)/6
+let span = (xa+xb)/2 - (xc+xd)/2
+let leak_pct = -(dplus-dminus)/span*100
+let state_pct = (xa+xb)/2/vd*100
+let state_neg_pct = (xc+xd)/2/vd*100
+
+* step at the negative state against c_s/c_f, less the drift that the offset and
+* the leak give at that state
+let eps = leak_pct/100
+let step = (xe-xd)/3 - dminus + eps*((xd+xe)/2 - (xc+xd)/2)
+let step_hi_err_pct = (step/(0.125*0.1*vd)-1)*100
+echo "state_pct = $&state_pct"
+echo "state_neg_pct = $&state_neg_pct"
+echo "leak_pct = $&leak_pct"
+echo "step_hi_err_pct = $&step_hi_err_pct"
+.endc
+.end
