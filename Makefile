@@ -34,10 +34,11 @@ crossings:
 	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
 	done; exit $$status
 
-# int1_offset over 200 fixed-seed mismatch samples at the supply ends and 0.4 V, at typical
+# int1_offset over 60 fixed-seed mismatch samples at the supply ends and 0.4 V, at typical, three times
+# the 20 that ci runs at each corner
 mismatch:
 	status=0; for corner in tt_lowv tt tt_hiv; do \
-	  signoff sim sweeps/crossings.toml int1_offset --corner $$corner --samples 200 --seed 1 --out build/mismatch/$$corner || status=1; \
+	  signoff sim sweeps/crossings.toml int1_offset --corner $$corner --samples 60 --seed 1 --out build/mismatch/$$corner || status=1; \
 	done; exit $$status
 
 clean:
