@@ -11,7 +11,7 @@ rbdut vbdut vbpdut 10k
 * input level
 * a copy of the amplifier with each input shorted to its output sits where an
 * integrator's reset phase leaves the amplifier
-xref refp refn refp refn vdda 0 vbp fdamp
+xref refp refn refp refn cmr cmr vdda 0 vbp fdamp
 
 * trip point of a copy of one main inverter
 xtripna trip trip 0 0 sg13_lv_nmos w=0.15u l=4u
@@ -26,13 +26,13 @@ rsp sp inp 10k
 rsn sn inn 10k
 
 * amplifier under test
-xdut inp inn outp outn vddut 0 vbpdut fdamp
+xdut inp inn outp outn cmb cmb vddut 0 vbpdut fdamp
 cloadp outp 0 1p
 cloadn outn 0 1p
 
 
 .control
-save i(vsp) v(vddut) v(inp) v(inn) v(outp) v(outn) v(trip) v(xdut.cmb) i(vdut) i(vbdut)
+save i(vsp) v(vddut) v(inp) v(inn) v(outp) v(outn) v(trip) v(cmb) i(vdut) i(vbdut)
 
 * operating point
 op

@@ -1,4 +1,4 @@
-.subckt fdamp inp inn outp outn vdda vss vbp units=1
+.subckt fdamp inp inn outp outn cmb cmb_b vdda vss vbp units=1
 
 * main inverters
 * every inverter repeats one unit (nmos 0.15u, pmos 0.45u, l 4u), so all nine share
@@ -32,10 +32,11 @@ xp9 cmb cmb vdda vbp sg13_lv_pmos w=0.45u l=4u m={units}
 
 * common-mode drive
 * one unit each, half a main inverter, which costs 3.5 dB of differential gain
-xn5 outp cmb vss vss sg13_lv_nmos w=0.15u l=4u m={units}
-xp5 outp cmb vdda vbp sg13_lv_pmos w=0.45u l=4u m={units}
-xn6 outn cmb vss vss sg13_lv_nmos w=0.15u l=4u m={units}
-xp6 outn cmb vdda vbp sg13_lv_pmos w=0.45u l=4u m={units}
+* gates on cmb_b, a port that every placement joins to cmb; the stability bench opens the loop there
+xn5 outp cmb_b vss vss sg13_lv_nmos w=0.15u l=4u m={units}
+xp5 outp cmb_b vdda vbp sg13_lv_pmos w=0.45u l=4u m={units}
+xn6 outn cmb_b vss vss sg13_lv_nmos w=0.15u l=4u m={units}
+xp6 outn cmb_b vdda vbp sg13_lv_pmos w=0.45u l=4u m={units}
 
 * wire
 cwa cma vss {2f*units}

@@ -1,4 +1,4 @@
-.subckt int1 vinp vinn dacp dacn x1p x1n vinv b1 b1e b2 g1n g2n vdd vdda vss vbp
+.subckt int1 vinp vinn dacp dacn x1p x1n h1p h1p_b h1n h1n_b a1cm a1cm_b a2cm a2cm_b vinv b1 b1e b2 g1n g2n vdd vdda vss vbp
 
 * input pass gates, phase 1
 * pass gates only here and on the dac side, where the plate swings rail to rail; n-wells on vdd
@@ -38,7 +38,9 @@ xchp h1p sp cap_cmim w=25.68u l=25.68u
 xchn h1n sn cap_cmim w=25.68u l=25.68u
 
 * a1, shorted input to output in early phase 1
-xa1 h1p h1n o1p o1n vdda vss vbp fdamp
+* inputs on h1p_b and h1n_b, ports that the top cell joins to h1p and h1n, and the common-mode
+* pairs of a1 and a2 joined there too; the stability bench opens each loop at its pair
+xa1 h1p_b h1n_b o1p o1n a1cm a1cm_b vdda vss vbp fdamp
 xms1p h1p b1e o1p vss sg13_lv_nmos w=0.3u l=1u
 xms1n h1n b1e o1n vss sg13_lv_nmos w=0.3u l=1u
 
@@ -49,7 +51,7 @@ xctn o1n t2p cap_cmim w=25.68u l=25.68u
 
 * a2, twice a1, shorted input to output in early phase 1
 * twice a1's transconductance puts the second pole on x1 above the loop's crossover
-xa2 t2p t2n x1p x1n vdda vss vbp fdamp units=2
+xa2 t2p t2n x1p x1n a2cm a2cm_b vdda vss vbp fdamp units=2
 xms2p t2p b1e x1p vss sg13_lv_nmos w=0.3u l=1u
 xms2n t2n b1e x1n vss sg13_lv_nmos w=0.3u l=1u
 

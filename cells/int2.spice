@@ -1,4 +1,4 @@
-.subckt int2 x1p x1n dacp dacn x2p x2n vinv b1 b2 b2e g1n vdd vdda vss vbp
+.subckt int2 x1p x1n dacp dacn x2p x2n s2p s2p_b s2n s2n_b a3cm a3cm_b vinv b1 b2 b2e g1n vdd vdda vss vbp
 
 * x1 sampled in phase 2
 xmap ap b2 x1p vss sg13_lv_nmos w=0.3u l=1u
@@ -35,7 +35,9 @@ xmtp rp b1 s2p vss sg13_lv_nmos w=0.3u l=1u
 xmtn rn b1 s2n vss sg13_lv_nmos w=0.3u l=1u
 
 * a3 with its 1 pF feedback capacitors
-xa3 s2p s2n x2p x2n vdda vss vbp fdamp
+* inputs on s2p_b and s2n_b, ports that the top cell joins to s2p and s2n, as it joins a3's
+* common-mode pair; the stability bench opens each loop at its pair
+xa3 s2p_b s2n_b x2p x2n a3cm a3cm_b vdda vss vbp fdamp
 xcfp s2p x2p cap_cmim w=25.68u l=25.68u
 xcfn s2n x2n cap_cmim w=25.68u l=25.68u
 

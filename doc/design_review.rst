@@ -98,7 +98,7 @@ A second reading of the plan against the specification found two cases in power-
 Review of the first circuits
 ----------------------------
 
-The first whole modulator was read against its netlists and waveforms, and its short benches were run at two crossings of the specification's ranges. The findings handled in this landing are below. The others (INT1's loss of state, the stability bench's ideal boosted gates, the startup bench's reading instant and the power-down current at ff_hot) stay open in the pending list or under their rows.
+The first whole modulator was read against its netlists and waveforms, and its short benches were run at two crossings of the specification's ranges. The findings handled in this landing are below. The others (INT1's loss of state, the startup bench's reading instant and the power-down current at ff_hot) stay open in the pending list or under their rows.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +116,7 @@ The first whole modulator was read against its netlists and waveforms, and its s
      - serious
      - The logic cells were cut from 391 to 254 devices, and the modulator decks drive clk and en with 50 ns edges and run at trtol 1, which halves the time points of a clock. A clock costs 9.4 to 11.4 s, still over the 8 s budget, which stays in the pending list. CI runs the sine to its end and still stops mod_dc.
      - mod_sine (function_typical) in CI; the failure note Whole-modulator clock over its CPU budget
+   * - The stability bench held the switch gates that are on in the integrating phase at an ideal 2 VDD, while the booster gives 1.64 VDD at the end of a phase at ff_hot, and the held-plate switch sits inside INT1's loop.
+     - minor
+     - The stability bench first runs the phases, the boosters and their switch-gate loads as the clocks bench does, and holds each gate that is on at its own booster's level at the end of its phase. INT1, INT2 and every amplifier have a pair of break ports at each loop's cut, which the level above joins into one net, so the bench is a plain deck that opens each loop through its probe.
+     - stability (stability_int1, stability_int2, stability_cm), whose log prints the levels used

@@ -47,9 +47,9 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | Boosted level, 8 clocks after enable (%) | 5 or less | 0.014 | 0.003 | 0.011 | mod_startup |
 | INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.21 to 0.30 | -0.74 to 0.50 | -0.27 to 0.34 | int1_offset |
 | INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | -0.63 | -3.72 (missed) | -27.8 (missed) | int1_offset |
-| INT1 phase margin (deg) | 45 or more | 46.5 | 46.4 | 46.1 | stability |
-| INT2 phase margin (deg) | 45 or more | 92.0 | 90.7 | 96.9 | stability |
-| Common-mode loop phase margin, worst amplifier (deg) | 45 or more | 84.7 | 91.6 | 80.5 | stability |
+| INT1 phase margin (deg) | 45 or more | 46.5 | 46.3 | 46.1 | stability |
+| INT2 phase margin (deg) | 45 or more | 92.3 | 90.8 | 99.2 | stability |
+| Common-mode loop phase margin, worst amplifier (deg) | 45 or more | 85.2 | 91.6 | 83.6 | stability |
 | Non-overlap dead time (% of a half period) | 5 or less | 0.14 | 1.25 | 0.039 | clocks |
 | Non-overlap gap over the slowest boosted edge | 3 or more | 8.61 | 12.4 | 7.17 | clocks |
 | Boosted level at the start of a phase (VDD) | 1.8 or more | 1.93 | 1.94 | 1.91 | clocks |
@@ -62,6 +62,8 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | CPU time of one modulator clock (s) | 8 or less | 10.6 (missed) | 11.4 (missed) | 9.4 (missed) | mod_dc, by hand |
 
 Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2.
+
+The stability bench opens each loop at the break ports that INT1, INT2 and every amplifier carry at its cut, which the level above joins into one net, and finds each loop gain by Tian's method in the integrating phase. It first runs the phases and boosters on the clocks bench's loads and holds each switch gate that is on at its own booster's level at the end of its phase, 1.87, 1.93 and 1.64 VDD at the lowest at tt, ss_cold and ff_hot. Against an ideal 2 VDD the lower gates raise INT2's margin at ff_hot by 2.3 degrees and A3's common-mode margin by 3.1, and move INT1's by less than 0.1.
 
 The DC rows come from 210-clock mod_dc runs made by hand with `--at vin_pct=V`, because CI stops mod_dc after 3 minutes (see below). At ff_hot INT1 loses part of its state in every clock (the INT1 step row), which the loop turns into a gain error.
 
