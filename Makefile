@@ -18,7 +18,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 run:
-	signoff sim signoff/subvolt.toml main_dc --corner tt --at vin_pct=0
+	@start=$$(date +%s); signoff sim signoff/subvolt.toml main_dc --corner tt --at vin_pct=0; status=$$?; \
+	echo "run: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff:
 	signoff run signoff/subvolt.toml

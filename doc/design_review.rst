@@ -98,25 +98,83 @@ A second reading of the plan against the specification found two cases in power-
 Review of the first circuits
 ----------------------------
 
-The first whole modulator was read against its netlists and waveforms, and its short benches were run at two crossings of the specification's ranges. The findings handled in this landing are below. The others (INT1's loss of state, the startup bench's reading instant and the power-down current at ff_hot) stay open in the pending list or under their rows.
+The first whole modulator was read against its netlists and waveforms, and its short benches were run at two crossings of the specification's ranges. The findings are numbered as in the review's own table (Subvolt Logger design review, Review of the first circuits). Each row names the fix made here, or says that none is made yet, and the run or test that shows it. Figures are from the schematic, each from `signoff sim` on the bench and corner named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 8 40 20
+   :widths: 6 30 8 32 24
+
+   * - #
+     - Case
+     - Severity
+     - Handling in this project
+     - Run or test that shows it
+   * - 12
+     - INT1 loses a share of its state every clock. x1 returns to A2's trip point in each phase 1, so the whole state sits across the held-plate switch and is rebuilt on x1 in each phase 2.
+     - serious
+     - Not fixed. A held-output phase plan was reviewed (below), built in three sizings and taken back out (failure note INT1 held output: the free plate's common mode), and a middle-node capacitor on the held-plate stack was tried earlier; the present INT1 stays. The INT1 hold bench now gives the leak per clock at states of about 0.39 FS of either sign as a figure at every corner (int1_leak), and int1_leak, int1_step and function_corners stand in the pending list with their figures.
+     - int1_hold (int1_leak): leak of 0.245% a clock at tt, 0.415% at ss_cold and 4.70% at ff_hot; 16.2% at ff 0.36 V 70 C (make crossings). int1_offset (int1_step) and mod_dc (function_corners) in CI.
+   * - 13
+     - mod_dc defined its own vin_pct after the value that signoff writes for a row, and ngspice keeps the later definition, so function_corners ran at 0% FS.
+     - serious
+     - The deck has no default for vin_pct, the post script prints in_pct, the input that each run saw, and the main job passes its input with --at.
+     - mod_dc run logs in CI, one in_pct line for each run
+   * - 14
+     - mod_startup read INT1's common mode while x1 was still shorted to A2's input, so startup_int1_cm could not fail.
+     - serious
+     - cm1 and cm2 are read at the end of phase 2, where INT2 samples x1 and the latch takes x2, 8 and 16 clocks after enable.
+     - mod_startup at tt: cm1_err 0.475 mV, cm2_err 0.050 mV (0.001 mV before)
+   * - 15
+     - Whole-modulator runs were far over budget, and CI stopped mod_dc and mod_sine after 3 minutes.
+     - serious
+     - Logic cut from 391 to 254 devices, 50 ns clk and en edges with trtol 1 in the modulator decks (failure note Whole-modulator clock over its CPU budget). mod_dc runs 200 clocks, the number its offset row reads, and mod_sine 232, and both run to their end in CI.
+     - mod_dc at 0% FS, 200 clocks, with three to five other simulations beside it: 1,500 s at ss_cold and 1,248 s at ff_hot, 7.5 and 6.2 s a clock; the 232-clock sine at tt, 1,661 s, 7.2 s a clock. CI's total time, printed by .ci/run
+   * - 16
+     - Power-down current at ff_hot, 19.8 nA against 3 nA.
+     - serious
+     - Not fixed in this landing. A revision of the header and the always-on logic (longer or stacked off paths, an 8 um switch) read 2.45 nA at ff_hot, but the whole modulator's start-up run stopped at ss_cold while the header turned on, so it is not merged (failure note Power-down revision that stopped the start-up run at ss_cold). sleep_current and header_off stand in the pending list.
+     - mod_sleep: 18.5 nA at ff_hot on the present design; 2.45 nA at ff_hot, 0.073 nA at tt and 0.0042 nA at ss_cold on the revision, whose mod_startup stopped at ss_cold
+   * - 17
+     - The comparator's output floated between phases, and the latch bench picked its phase timing from the supply.
+     - minor
+     - The latch drives q at every instant through its weak keeper, and the latch bench takes its phases from the phases block driven by a clk with 50 ns edges, so the timing follows the corner (failure note Latch bench timed from the supply).
+     - latch at tt: decision 0.072 us, no wrong decision. At ff 0.36 V 70 C (crossings): 0.042 us, no wrong decision, q at 0.3557 V high and 0.0001 V low through phase 2, read from the waveform
+   * - 18
+     - The stability bench held b2 at an ideal 2 VDD.
+     - minor
+     - The stability bench first runs the phases, the boosters and their switch-gate loads as the clocks bench does, and holds each gate that is on in the integrating phase at its own booster's level at the end of its phase. INT1, INT2 and every amplifier have a pair of break ports at each loop's cut, which the level above joins into one net, so the bench is a plain deck that opens each loop through its probe and finds the loop gain by Tian's method; the netlist rewriter is retired.
+     - stability, whose log prints the levels used (1.87, 1.93 and 1.64 VDD at the lowest at tt, ss_cold and ff_hot): INT1 46.5, 46.3 and 46.1 degrees, INT2 92.3, 90.8 and 99.2, common mode 85.2, 91.6 and 83.6. A copy of the deck with every gate at 2 VDD at ff_hot read 46.07, 96.91 and 80.51, the figures of the retired bench
+   * - 19
+     - A3's offset reaches the output through INT1's leak, 0.615 ε/(b1 c1) times A3's offset.
+     - minor
+     - Carried by finding 12's leak budget, which is not met. No modulator run has mismatch, and the model that would carry the term is not built.
+     - The model's offset term, not built yet (pending: model)
+   * - 20
+     - The held-plate switch injects charge that depends on x1.
+     - minor
+     - No dummies. The INT1 hold bench measures the loss per clock at states of either sign, so the part of the injection that is odd in x1 is inside its leak figure, lumped with the leakage; the two are not separated.
+     - int1_hold (int1_leak)
+
+Review of INT1's held-output plan
+---------------------------------
+
+A revised INT1 phase plan was reviewed before it was built by one reviewer who had no part in it and read only the specification and the plan. In the plan, C_F's bottom plate stays on x1, and its free plate joins the summing node in phase 2 and A2's input in phase 1, so A2 alone holds x1 through C_F while A1 is shorted, and no switch holds the state across it. The reviewer worked each case in numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 52
 
    * - Case
      - Severity
-     - Handling in this project
-     - Covered by
-   * - mod_dc defined its own vin_pct after the value that signoff writes for a row, and ngspice keeps the later definition, so function_corners ran at 0% FS instead of plus and minus 50%.
+     - Result
+   * - The common mode of A2's input and of the free plate is tied to no DC level. It relaxes toward vinv only by a factor of 0.79 to 0.91 a clock, and x1's common mode is still 10.5 to 15 mV off at clock 8 unless vinv settles within about half a clock.
      - serious
-     - The deck has no default for vin_pct, and the post script prints in_pct, the input that each run saw. The main job passes its input with --at.
-     - mod_dc (function_corners), whose run logs show in_pct
-   * - Whole-modulator runs were far over budget, at 29 to 35 s of CPU a clock, so CI stopped mod_dc and mod_sine after 3 minutes.
-     - serious
-     - The logic cells were cut from 391 to 254 devices, and the modulator decks drive clk and en with 50 ns edges and run at trtol 1, which halves the time points of a clock. A clock costs 9.4 to 11.4 s, still over the 8 s budget, which stays in the pending list. CI runs the sine to its end and still stops mod_dc.
-     - mod_sine (function_typical) in CI; the failure note Whole-modulator clock over its CPU budget
-   * - The stability bench held the switch gates that are on in the integrating phase at an ideal 2 VDD, while the booster gives 1.64 VDD at the end of a phase at ff_hot, and the held-plate switch sits inside INT1's loop.
+     - Held. Asked for a common-mode reset of the free plate, or switches kept open until vinv settles. The build then showed the common mode pumped away from vinv by the gate current of the boosted on-switches (failure note INT1 held output: the free plate's common mode).
+   * - The plan's budget text puts INT1's dominant pole on x1 as a load of about 6 pF, while INT1 is compensated by C_C; the time constant is about C_C/(β gm1), near 90 us at ss_cold.
      - minor
-     - The stability bench first runs the phases, the boosters and their switch-gate loads as the clocks bench does, and holds each gate that is on at its own booster's level at the end of its phase. INT1, INT2 and every amplifier have a pair of break ports at each loop's cut, which the level above joins into one net, so the bench is a plain deck that opens each loop through its probe.
-     - stability (stability_int1, stability_int2, stability_cm), whose log prints the levels used
+     - Held; the plan's text is the architecture's and is not edited here.
+   * - Leakage of the held state, charge injection, phase margin, A2's offset residual and noise.
+     - none
+     - Worked and found within budget: a leak of 0.061% a clock at ff_hot and 0.082% at ff 0.36 V 70 C, injection of 0.07% FS, a phase margin of 48.9 to 50.7 degrees, an A2 offset residual of 17 uV or less, and 18.5 uVrms of added noise, about 54 uVrms in all against 60.
+
+The plan was built and taken back out, as the failure note records: the review did not foresee the gate current of the boosted switches into the floating free plate, nor the open-loop gap between the fall of b2 and the rise of b1e, in which x1 is held by nothing. Both fixes named there change the phase plan again, and each is reviewed before it is built.

@@ -32,21 +32,22 @@ Block diagram
 Results
 -------
 
-The figures below are from the schematic, with estimated wire loads and MIM plate parasitics and no layout, each from `signoff sim signoff/subvolt.toml BENCH --corner CORNER` on the netlist of this landing, and CI's `signoff run` repeats every row it holds. No figure comes from the model yet, because the model is not built. A row that is not met stands in `signoff/pending` with its best figure.
+The figures below are from the schematic, with estimated wire loads and MIM plate parasitics and no layout, each from `signoff sim signoff/subvolt.toml BENCH --corner CORNER` on the netlist of this landing unless the row says otherwise, and CI's `signoff run` repeats every row it holds. No figure comes from the model yet, because the model is not built. A row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.83 | | | mod_sine |
-| DC error at plus or minus 50% FS (% FS) | within 2 | +1.11 at +50% | +0.042 at +50% | +5.01 at -50% (missed) | mod_dc, by hand |
-| Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.006 | | | mod_dc, by hand |
-| Active supply current (nA) | 400 or less at tt | 327.8 | | | mod_current |
-| Powered-down current (nA) | 3 or less | 0.46 | 0.082 | 18.5 (missed) | mod_sleep |
-| INT1 output common mode, 8 clocks after enable (mV) | 10 or less | 0.0007 | 0.0008 | 0.0013 | mod_startup |
-| INT2 output common mode, 8 clocks after enable (mV) | 10 or less | 0.048 | 0.269 | 0.338 | mod_startup |
+| Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.63 | | | mod_sine |
+| DC error at plus or minus 50% FS (% FS) | within 2 | +1.11 at +50% | +0.042 at +50% | +5.01 at -50% (missed) | mod_dc, 210 clocks, previous landing |
+| Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.006 | -0.013 | -0.021 | mod_dc (tt: 210 clocks, previous landing) |
+| Active supply current (nA) | 400 or less at tt | 327.8 | | | mod_current, previous landing |
+| Powered-down current (nA) | 3 or less | 0.46 | 0.082 | 18.5 (missed) | mod_sleep, previous landing |
+| INT1 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.475 | 0.327 | 0.435 | mod_startup |
+| INT2 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.050 | 0.266 | 0.320 | mod_startup |
 | Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0009 | 0.420 | 0.0010 | mod_startup |
 | Boosted level, 8 clocks after enable (%) | 5 or less | 0.014 | 0.003 | 0.011 | mod_startup |
 | INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.21 to 0.30 | -0.74 to 0.50 | -0.27 to 0.34 | int1_offset |
 | INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | -0.63 | -3.72 (missed) | -27.8 (missed) | int1_offset |
+| INT1 state lost in a clock at about 0.39 FS (%) | within 0.25 | 0.245 | 0.415 (missed) | 4.70 (missed) | int1_hold |
 | INT1 phase margin (deg) | 45 or more | 46.5 | 46.3 | 46.1 | stability |
 | INT2 phase margin (deg) | 45 or more | 92.3 | 90.8 | 99.2 | stability |
 | Common-mode loop phase margin, worst amplifier (deg) | 45 or more | 85.2 | 91.6 | 83.6 | stability |
@@ -56,20 +57,20 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | Boosted level at the end of a phase (VDD) | 1.6 or more | 1.87 | 1.93 | 1.64 | clocks |
 | Header drop at active current (mV) | 10 or less | 0.77 | 1.17 | 8.40 | header |
 | Header off leakage (nA) | 1.5 or less | 0.20 | 0.0062 | 9.89 (missed) | header |
-| Comparator decision for 1 mV (us) | 20 or less | 0.61 | 1.20 | 0.45 | latch |
+| Comparator decision for 1 mV (us) | 20 or less | 0.072 | 0.592 | 0.023 | latch |
 | fdamp DC gain (dB) | 24 or more | 40.4 | 43.5 | 32.5 | fdamp |
 | fdamp supply current (nA) | | 77.6 | 1.88 | 874 | fdamp |
-| CPU time of one modulator clock (s) | 8 or less | 10.6 (missed) | 11.4 (missed) | 9.4 (missed) | mod_dc, by hand |
+| Modulator clock, elapsed time of a single-threaded run (s) | 8 or less | 7.2 | 7.5 | 6.2 | mod_sine at tt, mod_dc at 0% FS elsewhere, by hand |
 
-Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2.
+Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2. The fdamp, clocks and header rows and the 20-sample int1_offset rows were made on the previous landing's netlist, which differs from this one only by the break ports described below; the int1_offset, int1_hold, mod_startup and fdamp benches read the same figures on both at tt.
 
 The stability bench opens each loop at the break ports that INT1, INT2 and every amplifier carry at its cut, which the level above joins into one net, and finds each loop gain by Tian's method in the integrating phase. It first runs the phases and boosters on the clocks bench's loads and holds each switch gate that is on at its own booster's level at the end of its phase, 1.87, 1.93 and 1.64 VDD at the lowest at tt, ss_cold and ff_hot. Against an ideal 2 VDD the lower gates raise INT2's margin at ff_hot by 2.3 degrees and A3's common-mode margin by 3.1, and move INT1's by less than 0.1.
 
-The DC rows come from 210-clock mod_dc runs made by hand with `--at vin_pct=V`, because CI stops mod_dc after 3 minutes (see below). At ff_hot INT1 loses part of its state in every clock (the INT1 step row), which the loop turns into a gain error.
+The INT1 hold bench builds a state of about +0.39 FS in six clocks, holds it for seven, drives it to about -0.39 FS and holds it again, and reads the share of the state lost in a clock from the drift at the two signs, so that a constant offset drift cancels. The figure lumps the leakage of the held plate and of the summing node with the part of the switches' charge injection that is odd in x1. At ff_hot INT1 loses part of its state in every clock, which the loop turns into the gain error of the DC row. The latch bench now takes its phases from the phases block, so its decision times follow the corner and are shorter than the previous bench's.
 
-The sine run took 2,703 s of CPU for its 256 clocks at tt, and the 210-clock mod_dc runs 2,223, 2,394 and 1,972 s at tt, ss_cold and ff_hot, each beside four to seven other simulations on the 8 cores, which slows a run by up to half. That is 9.4 to 11.4 s a clock against the budget of 8. The modulator decks drive clk and en with 50 ns edges and set trtol 1, which halves the time points of a clock, and the modulator was cut from 391 devices to 254. The four attempts and their figures are in the failure note Whole-modulator clock over its CPU budget. In the CI run of this landing the sine took 2,470 s of CPU and the whole of CI 2,774 s (46 minutes); CI runs the sine at tt to its end and stops the nine 210-clock mod_dc runs after 3 minutes, so offset and function_corners stand in the pending list with the hand runs' figures.
+The sine run of this landing took 1,661 s for its 232 clocks at tt, and the 200-clock mod_dc runs at 0% FS 1,500 s at ss_cold and 1,248 s at ff_hot, with three to five other simulations on the 8 cores. The previous landing's 210-clock runs took 9.4 to 11.4 s a clock with four to seven others, so the clock is over its budget of 8 s when the machine is full, as it is in CI, and the budget stays in the pending list. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. CI now runs mod_dc and mod_sine to their ends; its time is below.
 
-A hand run of the INT1 bench at ff_hot on the schematic, made on the netlist of the previous landing, put the held-plate leakage at about 0.17 pA a side per mV of held x1 (8.4 pA at 50 mV), so C_F loses about 3.9% of its voltage in each phase 1, which is the INT1 step error at ff_hot. The summing-node leakage was not measured, and the hold bench that would give both to the model is not built yet.
+The crossings of the supply and temperature ranges, passives against transistors, and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`), and their results, failures too, are in Crossings and mismatch under `doc/`.
 
 Tools
 -----
@@ -85,7 +86,7 @@ On a fresh machine, these commands set up the Python environment and run the tes
 make setup test
 ```
 
-This one sets up and runs the main job, the modulator at tt on a DC input of 0% FS for 210 clocks, and prints the sinc3 word. It takes about 37 CPU minutes:
+This one sets up and runs the main job, the modulator at tt on a DC input of 0% FS for 200 clocks, and prints the sinc3 word and the time it took. It takes about 25 minutes on a machine with spare cores (7.2 s a clock at tt in this landing's sine run):
 
 ```
 make setup run
