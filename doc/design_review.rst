@@ -113,7 +113,7 @@ The first whole modulator was read against its netlists and waveforms, and its s
      - INT1 loses a share of its state every clock. x1 returns to A2's trip point in each phase 1, so the whole state sits across the held-plate switch and is rebuilt on x1 in each phase 2.
      - serious
      - Not fixed. A held-output phase plan was reviewed (below), built in three sizings and taken back out (failure note INT1 held output: the free plate's common mode), and a middle-node capacitor on the held-plate stack was tried earlier; the present INT1 stays. The INT1 hold bench now gives the leak per clock at states of about 0.39 FS of either sign as a figure at every corner (int1_leak), and int1_leak, int1_step and function_corners stand in the pending list with their figures.
-     - int1_hold (int1_leak): leak of 0.245% a clock at tt, 0.415% at ss_cold and 4.70% at ff_hot; 16.2% at ff 0.36 V 70 C (make crossings). int1_offset (int1_step) and mod_dc (function_corners) in CI.
+     - int1_hold (int1_leak): leak of 0.245% a clock at tt, 0.415% at ss_cold and 4.70% at ff_hot; 16.2% at ff 0.36 V 70 C (make crossings). int1_offset (int1_step) and mod_dc (function_corners) in CI: +5.02% FS at -50% FS and -5.00% FS at +50% FS at ff_hot.
    * - 13
      - mod_dc defined its own vin_pct after the value that signoff writes for a row, and ngspice keeps the later definition, so function_corners ran at 0% FS.
      - serious
@@ -128,7 +128,7 @@ The first whole modulator was read against its netlists and waveforms, and its s
      - Whole-modulator runs were far over budget, and CI stopped mod_dc and mod_sine after 3 minutes.
      - serious
      - Logic cut from 391 to 254 devices, 50 ns clk and en edges with trtol 1 in the modulator decks (failure note Whole-modulator clock over its CPU budget). mod_dc runs 200 clocks, the number its offset row reads, and mod_sine 232, and both run to their end in CI.
-     - mod_dc at 0% FS, 200 clocks, with three to five other simulations beside it: 1,500 s at ss_cold and 1,248 s at ff_hot, 7.5 and 6.2 s a clock; the 232-clock sine at tt, 1,661 s, 7.2 s a clock. CI's total time, printed by .ci/run
+     - mod_dc at 0% FS, 200 clocks, with three to five other simulations beside it: 1,500 s at ss_cold and 1,248 s at ff_hot, 7.5 and 6.2 s a clock; the 232-clock sine at tt, 1,661 s, 7.2 s a clock. In the CI run of this landing, eight runs at once: 8.5 to 9.1 s a clock at tt and ss_cold and 6.8 to 7.2 s at ff_hot, and 3,404 s for the whole of CI, printed by .ci/run
    * - 16
      - Power-down current at ff_hot, 19.8 nA against 3 nA.
      - serious

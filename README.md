@@ -36,11 +36,11 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.63 | | | mod_sine |
-| DC error at plus or minus 50% FS (% FS) | within 2 | +1.11 at +50% | +0.042 at +50% | +5.01 at -50% (missed) | mod_dc, 210 clocks, previous landing |
-| Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.006 | -0.013 | -0.021 | mod_dc (tt: 210 clocks, previous landing) |
-| Active supply current (nA) | 400 or less at tt | 327.8 | | | mod_current, previous landing |
-| Powered-down current (nA) | 3 or less | 0.46 | 0.082 | 18.5 (missed) | mod_sleep, previous landing |
+| Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.63 | | | mod_sine, CI |
+| DC error at plus or minus 50% FS (% FS) | within 2 | -1.11 at -50%, +1.12 at +50% | -0.050 at -50%, +0.050 at +50% | +5.02 at -50%, -5.00 at +50% (missed) | mod_dc, CI |
+| Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.004 | -0.013 | -0.021 | mod_dc, CI |
+| Active supply current (nA) | 400 or less at tt | 327.8 | | | mod_current |
+| Powered-down current (nA) | 3 or less | 0.46 | 0.082 | 18.5 (missed) | mod_sleep |
 | INT1 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.475 | 0.327 | 0.435 | mod_startup |
 | INT2 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.050 | 0.266 | 0.320 | mod_startup |
 | Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0009 | 0.420 | 0.0010 | mod_startup |
@@ -60,15 +60,15 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | Comparator decision for 1 mV (us) | 20 or less | 0.072 | 0.592 | 0.023 | latch |
 | fdamp DC gain (dB) | 24 or more | 40.4 | 43.5 | 32.5 | fdamp |
 | fdamp supply current (nA) | | 77.6 | 1.88 | 874 | fdamp |
-| Modulator clock, elapsed time of a single-threaded run (s) | 8 or less | 7.2 | 7.5 | 6.2 | mod_sine at tt, mod_dc at 0% FS elsewhere, by hand |
+| Modulator clock, elapsed time of a single-threaded run, eight runs at once (s) | 8 or less | 8.5 to 8.8 (missed) | 8.7 to 9.1 (missed) | 6.8 to 7.2 | mod_dc and mod_sine, CI |
 
-Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2. The fdamp, clocks and header rows and the 20-sample int1_offset rows were made on the previous landing's netlist, which differs from this one only by the break ports described below; the int1_offset, int1_hold, mod_startup and fdamp benches read the same figures on both at tt.
+Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2. The mod_current, mod_sleep, fdamp, clocks and header rows and the 20-sample int1_offset rows were first made on the previous landing's netlist, which differs from this one only by the break ports described below; the CI run of this landing read the same figures for every one of them.
 
 The stability bench opens each loop at the break ports that INT1, INT2 and every amplifier carry at its cut, which the level above joins into one net, and finds each loop gain by Tian's method in the integrating phase. It first runs the phases and boosters on the clocks bench's loads and holds each switch gate that is on at its own booster's level at the end of its phase, 1.87, 1.93 and 1.64 VDD at the lowest at tt, ss_cold and ff_hot. Against an ideal 2 VDD the lower gates raise INT2's margin at ff_hot by 2.3 degrees and A3's common-mode margin by 3.1, and move INT1's by less than 0.1.
 
 The INT1 hold bench builds a state of about +0.39 FS in six clocks, holds it for seven, drives it to about -0.39 FS and holds it again, and reads the share of the state lost in a clock from the drift at the two signs, so that a constant offset drift cancels. The figure lumps the leakage of the held plate and of the summing node with the part of the switches' charge injection that is odd in x1. At ff_hot INT1 loses part of its state in every clock, which the loop turns into the gain error of the DC row. The latch bench now takes its phases from the phases block, so its decision times follow the corner and are shorter than the previous bench's.
 
-The sine run of this landing took 1,661 s for its 232 clocks at tt, and the 200-clock mod_dc runs at 0% FS 1,500 s at ss_cold and 1,248 s at ff_hot, with three to five other simulations on the 8 cores. The previous landing's 210-clock runs took 9.4 to 11.4 s a clock with four to seven others, so the clock is over its budget of 8 s when the machine is full, as it is in CI, and the budget stays in the pending list. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. CI now runs mod_dc and mod_sine to their ends; its time is below.
+CI now runs mod_dc and mod_sine to their ends. In the CI run of this landing, with eight simulations on the 8 cores, the nine 200-clock mod_dc runs took 1,697 to 1,757 s at tt, 1,750 to 1,820 s at ss_cold and 1,363 to 1,439 s at ff_hot, and the 232-clock sine 1,998 s, so a clock costs 8.5 to 9.1 s at tt and ss_cold against the budget of 8 s, which stays in the pending list. With three to five other simulations beside it, a clock took 7.2 s at tt (the sine), 7.5 s at ss_cold and 6.2 s at ff_hot (mod_dc at 0% FS), hand runs with `signoff sim`. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. The whole of that CI run took 3,404 s (57 minutes). The DC error at plus and minus 50% FS is a gain error: +2.2% at tt and +0.1% at ss_cold, and -10% at ff_hot, where INT1's leak lowers the loop's gain.
 
 The crossings of the supply and temperature ranges, passives against transistors, and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`), and their results, failures too, are in Crossings and mismatch under `doc/`.
 
@@ -92,7 +92,7 @@ This one sets up and runs the main job, the modulator at tt on a DC input of 0% 
 make setup run
 ```
 
-CI (`.ci/run`) installs what it needs, runs `make setup test`, then `signoff run` on each configuration in `signoff/`, and prints the pending list.
+CI (`.ci/run`) installs what it needs, runs `make setup test`, then `signoff run` on each configuration in `signoff/`, prints the pending list and its total time. The CI run of this landing took 3,404 s on a clean clone and ended SIGNOFF OPEN, every failing row standing in the pending list.
 
 Documents
 ---------
