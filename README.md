@@ -68,7 +68,7 @@ The stability bench opens each loop at the break ports that INT1, INT2 and every
 
 The INT1 hold bench builds a state of about +0.39 FS in six clocks, holds it for seven, drives it to about -0.39 FS and holds it again, and reads the share of the state lost in a clock from the drift at the two signs, so that a constant offset drift cancels. The figure lumps the leakage of the held plate and of the summing node with the part of the switches' charge injection that is odd in x1. At ff_hot INT1 loses part of its state in every clock, which the loop turns into the gain error of the DC row. The latch bench now takes its phases from the phases block, so its decision times follow the corner and are shorter than the previous bench's.
 
-CI now runs mod_dc and mod_sine to their ends. In the CI run of this landing, with eight simulations on the 8 cores, the nine 200-clock mod_dc runs took 1,697 to 1,757 s at tt, 1,750 to 1,820 s at ss_cold and 1,363 to 1,439 s at ff_hot, and the 232-clock sine 1,998 s, so a clock costs 8.5 to 9.1 s at tt and ss_cold against the budget of 8 s, which stays in the pending list. With three to five other simulations beside it, a clock took 7.2 s at tt (the sine), 7.5 s at ss_cold and 6.2 s at ff_hot (mod_dc at 0% FS), hand runs with `signoff sim`. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. The whole of that CI run took 3,404 s (57 minutes). The DC error at plus and minus 50% FS is a gain error: +2.2% at tt and +0.1% at ss_cold, and -10% at ff_hot, where INT1's leak lowers the loop's gain.
+CI now runs mod_dc and mod_sine to their ends. In the CI run of this landing, with eight simulations on the 8 cores, the nine 200-clock mod_dc runs took 1,697 to 1,757 s at tt, 1,750 to 1,820 s at ss_cold and 1,363 to 1,439 s at ff_hot, and the 232-clock sine 1,998 s, so a clock costs 8.5 to 9.1 s at tt and ss_cold against the budget of 8 s, which stays in the pending list. With three to five other simulations beside it, a clock took 7.2 s at tt (the sine), 7.5 s at ss_cold and 6.2 s at ff_hot (mod_dc at 0% FS), hand runs with `signoff sim`. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. The whole of that CI run took 3,404 s (57 minutes), and a second CI run on a clean clone of the next commit, which changed only documents and reasons, took 3,987 s (66 minutes), over the aim of 60: signoff started int1_hold at ss_cold, about 20 minutes long, only after the long runs of the first wave. The DC error at plus and minus 50% FS is a gain error: +2.2% at tt and +0.1% at ss_cold, and -10% at ff_hot, where INT1's leak lowers the loop's gain.
 
 The crossings of the supply and temperature ranges, passives against transistors, and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`), and their results, failures too, are in Crossings and mismatch under `doc/`.
 
@@ -92,7 +92,7 @@ This one sets up and runs the main job, the modulator at tt on a DC input of 0% 
 make setup run
 ```
 
-CI (`.ci/run`) installs what it needs, runs `make setup test`, then `signoff run` on each configuration in `signoff/`, prints the pending list and its total time. The CI run of this landing took 3,404 s on a clean clone and ended SIGNOFF OPEN, every failing row standing in the pending list.
+CI (`.ci/run`) installs what it needs, runs `make setup test`, then `signoff run` on each configuration in `signoff/`, prints the pending list and its total time. The two CI runs of this landing took 3,404 and 3,987 s on clean clones and ended SIGNOFF OPEN, every failing row standing in the pending list.
 
 Documents
 ---------
