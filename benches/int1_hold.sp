@@ -45,7 +45,9 @@ xvi vinv vdda 0 vbp vinv
 xdut vinp vinn dacp dacn x1p x1n h1p h1p h1n h1n a1cm a1cm a2cm a2cm vinv b1 b1e b2 g1n g2n vdd vdda 0 vbp int1
 
 * int2 sampling load
-xload x1p x1n dcm dcm x2p x2n s2p s2p s2n s2n a3cm a3cm vinv b1 b2 b2e g1n vdd vdda 0 vbp int2
+* hold int2's summing nodes and a3's inputs at vinv: its input then loads x1 as in the loop,
+* while a3 integrates nothing; left free, a3 ran into its rails and rang (a3's common-mode ring)
+xload x1p x1n dcm dcm x2p x2n vinv vinv vinv vinv a3cm a3cm vinv b1 b2 b2e g1n vdd vdda 0 vbp int2
 
 .save v(x1p) v(x1n) v(vdd)
 .control

@@ -41,8 +41,13 @@ xchn h1n sn cap_cmim w=25.68u l=25.68u
 * inputs on h1p_b and h1n_b, ports that the top cell joins to h1p and h1n, and the common-mode
 * pairs of a1 and a2 joined there too; the stability bench opens each loop at its pair
 xa1 h1p_b h1n_b o1p o1n a1cm a1cm_b vdda vss vbp fdamp
-xms1p h1p b1e o1p vss sg13_lv_nmos w=0.3u l=1u
-xms1n h1n b1e o1n vss sg13_lv_nmos w=0.3u l=1u
+* two in series, their middle on vinv in phase 2: the floating input then sees vinv, not a1's output
+xms1p h1p b1e m1p vss sg13_lv_nmos w=0.3u l=1u
+xms1pb m1p b1e o1p vss sg13_lv_nmos w=0.3u l=1u
+xms1pm m1p b2 vinv vss sg13_lv_nmos w=0.3u l=1u
+xms1n h1n b1e m1n vss sg13_lv_nmos w=0.3u l=1u
+xms1nb m1n b1e o1n vss sg13_lv_nmos w=0.3u l=1u
+xms1nm m1n b2 vinv vss sg13_lv_nmos w=0.3u l=1u
 
 * coupling to a2, 1 pF, crossed once so the pair inverts
 * top plate on a1's output, whose capacitance sets the second pole
@@ -52,8 +57,15 @@ xctn o1n t2p cap_cmim w=25.68u l=25.68u
 * a2, twice a1, shorted input to output in early phase 1
 * twice a1's transconductance puts the second pole on x1 above the loop's crossover
 xa2 t2p t2n x1p x1n a2cm a2cm_b vdda vss vbp fdamp units=2
-xms2p t2p b1e x1p vss sg13_lv_nmos w=0.3u l=1u
-xms2n t2n b1e x1n vss sg13_lv_nmos w=0.3u l=1u
+* two in series, their middle on vinv in phase 2: a single off switch from x1 leaked in proportion
+* to the state into a2's floating input, and a1 ramped to make up for it (1.2% of the state a
+* clock at ff_hot, 18% at ff 0.36 v 70 c)
+xms2p t2p b1e m2p vss sg13_lv_nmos w=0.3u l=1u
+xms2pb m2p b1e x1p vss sg13_lv_nmos w=0.3u l=1u
+xms2pm m2p b2 vinv vss sg13_lv_nmos w=0.3u l=1u
+xms2n t2n b1e m2n vss sg13_lv_nmos w=0.3u l=1u
+xms2nb m2n b1e x1n vss sg13_lv_nmos w=0.3u l=1u
+xms2nm m2n b2 vinv vss sg13_lv_nmos w=0.3u l=1u
 
 * miller capacitors from x1 back to a1's output, around c_t and a2
 * a2's input floats behind c_t, so no capacitor goes across a2 itself; a1's output is a driven node
