@@ -60,22 +60,15 @@ meas tran xd find x1d at=34.1746m
 meas tran xe find x1d at=37.1043m
 let vd = v(vdd)[0]
 
-* leak, the share of the state lost in a clock; the two signs cancel the offset's drift
-let dplus = (xb-xa)/6
-let dminus = (xd-xc)/6
-let span = (xa+xb)/2 - (xc+xd)/2
-let leak_pct = -(dplus-dminus)/span*100
-let state_pct = (xa+xb)/2/vd*100
-let state_neg_pct = (xc+xd)/2/vd*100
-
-* step at the negative state against c_s/c_f, less the drift that the offset and
-* the leak give at that state
-let eps = leak_pct/100
-let step = (xe-xd)/3 - dminus + eps*((xd+xe)/2 - (xc+xd)/2)
-let step_hi_err_pct = (step/(0.125*0.1*vd)-1)*100
-echo "state_pct = $&state_pct"
-echo "state_neg_pct = $&state_neg_pct"
-echo "leak_pct = $&leak_pct"
-echo "step_hi_err_pct = $&step_hi_err_pct"
+.include benches/hold.inc
+if hold_ok
+  echo "state_pct = $&state_pct"
+  echo "state_neg_pct = $&state_neg_pct"
+  echo "leak_pct = $&leak_pct"
+  echo "step_hi_err_pct = $&step_hi_err_pct"
+else
+  echo "error: the two held states are not of opposite sign, or x1 lies outside the supply"
+  quit 1
+end
 .endc
 .end
