@@ -84,67 +84,8 @@ lh2n x2n s2n 1e12
 + v(h1pb)={0.42*vdd} v(h1nb)={0.42*vdd} v(a1cmb)={0.42*vdd} v(a2cmb)={0.42*vdd}
 + v(s2pb)={0.42*vdd} v(s2nb)={0.42*vdd} v(a3cmb)={0.42*vdd}
 
-* boosted levels from the clocks bench's phases, boosters and switch-gate loads, on their own supply
-.subckt boosted b1 b1e b2 b2e p1 p1e p2 p2e vdd vbp
-vclk clks 0 pulse(0 {vdd} 500u 1u 1u 487.28u 976.5625u)
-rclk clks clk 10k
-cclk clk 0 0.5p
-ven ens 0 pwl(0 0 200u 0 201u {vdd})
-ren ens en 10k
-cen en 0 0.5p
-cbp vbp 0 1p
-vhalf half 0 {vdd/2}
-xhdr en clk vdda ena ckg slp vdd 0 header
-xph ckg p1 p1e p2 p2e p1n p2n g1n g2n ena vdda vdd 0 vbp phases
-xb1 p1 b1 slp vdda 0 vbp booster
-xb1e p1e b1e slp vdda 0 vbp booster
-xb2 p2 b2 slp vdda 0 vbp booster
-xb2e p2e b2e slp vdda 0 vbp booster
-xl1 b1 half 0 swload
-xl1e b1e half 0 swload
-xl2 b2 half 0 swload
-xl2e b2e half 0 swload
-xg1 p1 vdda 0 vbp gateload
-xg1e p1e vdda 0 vbp gateload
-xg2 p2 vdda 0 vbp gateload
-xg2e p2e vdda 0 vbp gateload
-xg1n p1n vdda 0 vbp gateload
-xg2n p2n vdda 0 vbp gateload
-xpg1 g1n half vdd pgload
-xpg2 g2n half vdd pgload
-.ends
-
-.subckt swload g half vss
-xs1 half g half vss sg13_lv_nmos w=1u l=1u
-xs2 half g half vss sg13_lv_nmos w=1u l=1u
-xs3 half g half vss sg13_lv_nmos w=1u l=1u
-xs4 half g half vss sg13_lv_nmos w=1u l=1u
-xs5 half g half vss sg13_lv_nmos w=1u l=1u
-xs6 half g half vss sg13_lv_nmos w=1u l=1u
-xs7 half g half vss sg13_lv_nmos w=1u l=1u
-xs8 half g half vss sg13_lv_nmos w=1u l=1u
-xs9 half g half vss sg13_lv_nmos w=1u l=1u
-xs10 half g half vss sg13_lv_nmos w=1u l=1u
-cw g vss 20f
-.ends
-
-.subckt gateload g vdda vss vbp
-xn1 vss g vss vss sg13_lv_nmos w=0.3u l=0.5u
-xp1 vdda g vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xn2 vss g vss vss sg13_lv_nmos w=0.3u l=0.5u
-xp2 vdda g vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xn3 vss g vss vss sg13_lv_nmos w=0.3u l=0.5u
-xp3 vdda g vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-xn4 vss g vss vss sg13_lv_nmos w=0.3u l=0.5u
-xp4 vdda g vdda vbp sg13_lv_pmos w=0.9u l=0.5u
-.ends
-
-.subckt pgload g half vdd
-xp1 half g half vdd sg13_lv_pmos w=1u l=0.5u
-xp2 half g half vdd sg13_lv_pmos w=1u l=0.5u
-xp3 half g half vdd sg13_lv_pmos w=1u l=0.5u
-xp4 half g half vdd sg13_lv_pmos w=1u l=0.5u
-.ends
+* boosted levels from the clocks bench's circuit, on its own supply
+.include benches/boosted.inc
 
 vck vck 0 {vdd}
 vckbp vckbps 0 0
@@ -211,23 +152,12 @@ echo "operating point in phase 2"
 set nodes = ( x1p x1n xint1.sp xint1.sn h1p h1n xint1.o1p xint1.o1n xint1.t2p xint1.t2n a1cm a2cm x2p x2n )
 .include benches/levels.inc
 
-* int1 loop, voltage then current injected
-alter @vi1p[acmag] = 0.5
-alter @vi1n[acmag] = 0.5
-ac dec 20 10m 1g
-let vl = v(h1pb) - v(h1nb)
-let vd = v(h1pm) - v(h1nm)
-set vrun = $curplot
-alter @vi1p[acmag] = 0
-alter @vi1n[acmag] = 0
-alter @ii1p[acmag] = 0.5
-alter @ii1n[acmag] = 0.5
-ac dec 20 10m 1g
-let ib = i(vi1p) - i(vi1n)
+* int1 loop
+set vsrc = ( vi1p vi1n )
+set isrc = ( ii1p ii1n )
+set vload = "v(h1pb) - v(h1nb)"
+set vdrive = "v(h1pm) - v(h1nm)"
 .include benches/tian.inc
-alter @ii1p[acmag] = 0
-alter @ii1n[acmag] = 0
-set runs = ( $runs $curplot )
 
 * phase 2 with int1's loop open for ac
 alter ri1p = 1e15
@@ -237,32 +167,18 @@ echo "operating point in phase 2 with int1's loop open"
 .include benches/levels.inc
 
 * a1's common-mode loop
-alter @vc1[acmag] = 1
-ac dec 20 10m 1g
-let vl = v(a1cmb)
-let vd = v(a1cm)
-set vrun = $curplot
-alter @vc1[acmag] = 0
-alter @ic1[acmag] = 1
-ac dec 20 10m 1g
-let ib = i(vc1)
+set vsrc = ( vc1 )
+set isrc = ( ic1 )
+set vload = "v(a1cmb)"
+set vdrive = "v(a1cm)"
 .include benches/tian.inc
-alter @ic1[acmag] = 0
-set runs = ( $runs $curplot )
 
 * a2's common-mode loop
-alter @vc2[acmag] = 1
-ac dec 20 10m 1g
-let vl = v(a2cmb)
-let vd = v(a2cm)
-set vrun = $curplot
-alter @vc2[acmag] = 0
-alter @ic2[acmag] = 1
-ac dec 20 10m 1g
-let ib = i(vc2)
+set vsrc = ( vc2 )
+set isrc = ( ic2 )
+set vload = "v(a2cmb)"
+set vdrive = "v(a2cm)"
 .include benches/tian.inc
-alter @ic2[acmag] = 0
-set runs = ( $runs $curplot )
 alter ri1p = 1m
 alter ri1n = 1m
 
@@ -284,36 +200,18 @@ set nodes = ( x1p x1n s2p s2n x2p x2n a3cm )
 .include benches/levels.inc
 
 * int2 loop
-alter @vi2p[acmag] = 0.5
-alter @vi2n[acmag] = 0.5
-ac dec 20 10m 1g
-let vl = v(s2pb) - v(s2nb)
-let vd = v(s2p) - v(s2n)
-set vrun = $curplot
-alter @vi2p[acmag] = 0
-alter @vi2n[acmag] = 0
-alter @ii2p[acmag] = 0.5
-alter @ii2n[acmag] = 0.5
-ac dec 20 10m 1g
-let ib = i(vi2p) - i(vi2n)
+set vsrc = ( vi2p vi2n )
+set isrc = ( ii2p ii2n )
+set vload = "v(s2pb) - v(s2nb)"
+set vdrive = "v(s2p) - v(s2n)"
 .include benches/tian.inc
-alter @ii2p[acmag] = 0
-alter @ii2n[acmag] = 0
-set runs = ( $runs $curplot )
 
 * a3's common-mode loop
-alter @vc3[acmag] = 1
-ac dec 20 10m 1g
-let vl = v(a3cmb)
-let vd = v(a3cm)
-set vrun = $curplot
-alter @vc3[acmag] = 0
-alter @ic3[acmag] = 1
-ac dec 20 10m 1g
-let ib = i(vc3)
+set vsrc = ( vc3 )
+set isrc = ( ic3 )
+set vload = "v(a3cmb)"
+set vdrive = "v(a3cm)"
 .include benches/tian.inc
-alter @ic3[acmag] = 0
-set runs = ( $runs $curplot )
 
 * no figure from an operating point off its region or an injection that did not take
 if $failed ne 0
