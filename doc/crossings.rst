@@ -3,7 +3,7 @@ Crossings and mismatch
 
 The specification's corners are tt, ss_cold (ss, 0.36 V, 0 C, wcs passives) and ff_hot (ff, 0.44 V, 70 C, bcs passives), and CI holds every row at those three. The runs below cover the other ends of the ranges, outside CI, on the schematic. They were made with `make crossings` and `make mismatch`, whose corners are in the crossings configuration under `sweeps/`: ss at 0.44 V and 0 C, ff at 0.36 V and 70 C, tt at 0.36 V and 70 C and at 0.44 V and 0 C, ss transistors with bcs passives and ff transistors with wcs passives, both at 0.40 V and 27 C, and tt at 0.36 V and 0.44 V and 27 C.
 
-The fdamp, latch, int1_offset and int1_hold runs were made on the netlist before the stability bench's break ports were added, and the clocks, header, stability and mod_startup runs on the netlist of this landing; the break ports join into one net and leave the other benches' figures unchanged at tt. Each bench ran once at each corner, without mismatch. The INT1 hold bench then had a time-out of 30 minutes, since raised to 90 minutes.
+The fdamp and latch runs were made on the netlist before the stability bench's break ports were added, and the clocks, header, stability and mod_startup runs on the netlist after; the break ports join into one net and leave the other benches' figures unchanged at tt. The int1_offset and int1_hold runs were made again on the netlist in which INT1's amplifier reset switches have their middle node on vinv in phase 2 (failure note INT1's floating amplifier inputs in phase 2), with INT2's summing nodes held at vinv in both benches, by `signoff sim sweeps/crossings.toml int1_offset int1_hold --corner CORNER --samples 0`. Each bench ran once at each corner, without mismatch.
 
 Crossings
 ---------
@@ -29,20 +29,20 @@ Crossings
      - 36.6
      - fdamp
    * - int1_step (within 1%)
-     - +6.91, missed
-     - -82.7, missed
-     - -28.0, missed
-     - +0.29
-     - +6.30, missed
-     - -9.59, missed
+     - +6.95, missed
+     - -71.2, missed
+     - -26.9, missed
+     - +0.31
+     - +6.35, missed
+     - -9.28, missed
      - int1_offset
    * - int1_leak (within 0.25%)
-     - no figure, time-out
-     - 16.2, missed
-     - 4.91, missed
-     - no figure, time-out
-     - no figure, time-out
-     - 1.74, missed
+     - -0.040
+     - 13.7, missed
+     - 4.89, missed
+     - -0.209
+     - -0.304, missed
+     - 1.75, missed
      - int1_hold
    * - latch_decision (20 us or less)
      - 0.114
@@ -61,7 +61,7 @@ Crossings
      - 0
      - latch
    * - stability_int1 (45 deg or more)
-     - no figure, run stopped
+     - 47.4
      - 49.2
      - 47.0
      - 46.4
@@ -69,7 +69,7 @@ Crossings
      - 46.6
      - stability
    * - stability_int2 (45 deg or more)
-     - no figure, run stopped
+     - 90.9
      - 98.9
      - 93.6
      - 92.0
@@ -77,7 +77,7 @@ Crossings
      - 95.3
      - stability
    * - stability_cm (45 deg or more)
-     - no figure, run stopped
+     - 88.7
      - 91.3
      - 86.9
      - 84.0
@@ -167,9 +167,9 @@ Crossings
 
 What failed, and why:
 
-- INT1's step and leak miss at every crossing but tt at 0.44 V and 0 C. This is INT1's loss of state in each clock (design review finding 12), worst at ff, 0.36 V, 70 C, where the hold bench's state reached only 10% FS because so much of it was lost. int1_step and int1_leak stand in the pending list with these figures.
-- The hold bench did not finish within 30 minutes at ss and tt at 0.44 V and 0 C and at ss with bcs passives. A copy of the ss, 0.44 V, 0 C run stopped at 9 ms showed A3, the amplifier of the bench's INT2 load, ringing in its common-mode loop once its output ran toward the rails (failure note A3's common-mode loop rings with its outputs at the rails). The case stands in the pending list as a3-common-mode-ring.
-- The stability bench stopped at ss, 0.44 V, 0 C in its first transient, that of the phases and boosters, with "timestep too small" on vbp at 0.2 ms, so no margin was found there. It stands in the pending list as stability-ss-hiv-cold.
+- INT1's step misses at every crossing but tt at 0.44 V and 0 C, and its leak at the three hot ones and at ss with bcs passives. At the hot crossings this is INT1's loss of state in each clock (design review finding 12), worst at ff, 0.36 V, 70 C, where the hold bench's state reached only 15 to 20% FS because so much of it was lost. At ss with 0.44 V and 0 C and with bcs passives the step is too large, by 6 to 7%, and the state grows in the hold (a leak of -0.30% with bcs passives); the cause is not known yet. int1_step and int1_leak stand in the pending list with these figures.
+- Before INT2's summing nodes were held at vinv, the hold bench did not finish within 30 minutes at ss and tt at 0.44 V and 0 C and at ss with bcs passives: A3, the amplifier of the bench's INT2 load, rang in its common-mode loop once its output ran toward the rails (failure note A3's common-mode loop rings with its outputs at the rails). The case stands in the pending list as a3-common-mode-ring.
+- The stability bench first stopped at ss, 0.44 V, 0 C in its first transient, that of the phases and boosters, with "timestep too small" on vbp at 0.2 ms. Since the bench takes the phases, boosters and gate loads from the same include as the clocks bench, it runs at that crossing (`signoff sim sweeps/crossings.toml stability --corner ss_hiv_cold`, on the netlist of the INT1 runs above), with booster levels of 1.91 VDD at the end of a phase; the figures in the table's first column are from that run.
 - The header bench draws a load current that it picks from the supply, 8 uA above 0.42 V, 40 nA below 0.38 V and 260 nA between, which is ff_hot's, ss_cold's and tt's active current. At the crossings the load therefore does not follow the corner: at ss and tt at 0.44 V the bench draws ff_hot's 8 uA, hence drops of 49.5 and 17.6 mV, and at 0.36 V and 70 C it draws 40 nA, a drop of under 0.2 mV that signoff refuses as a figure that seems not to be in mV. The header's drop at the crossings is therefore not known; the bench is listed in the pending list as header-bench-load. The off leakage at ff and tt at 0.36 V and 70 C misses as at ff_hot (header_off).
 
 Mismatch

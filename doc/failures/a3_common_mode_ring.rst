@@ -14,4 +14,4 @@ The bench's INT2 load takes c1 x1, about 85 mV of its output a clock at a held s
 Fix
 ---
 
-Not done yet. The hold bench has a time-out of 90 minutes, so that its leak figure is read at ss_cold. The amplifier's common-mode loop at saturated outputs needs a look of its own, with a bench that drives fdamp's outputs into the rails, and the modulator's overload recovery is to be run on transistors; both stand in the pending list.
+Not done in the amplifier. The INT1 hold and step benches now hold INT2's summing nodes and A3's inputs at vinv, so that INT2's input loads x1 as in the loop while A3 integrates nothing; the hold bench then took 82 s at ss_cold (`signoff sim`, two simulations beside it) and ran to its end at every crossing. The amplifier's common-mode loop at saturated outputs needs a look of its own, with a bench that drives fdamp's outputs into the rails, and the modulator's overload recovery is to be run on transistors; both stand in the pending list.
