@@ -30,3 +30,5 @@ The options are now gear, reltol 1e-4 and trtol 0.1, with the default chgtol. Th
 The cost is CPU time. The run took 560 s for 10 clocks, about 56 s a clock against the plan's 2.3 s. After the later fixes to INT2 and the latch the same 10 clocks took 290 s. A whole 210-clock mod_dc run at tt on 0% FS, made after the INT2 fix and before the latch fix, took about 90 CPU minutes and read 0.00% FS. Nearly all points fall in the 5 us after each clk edge (about 1,000 points an edge), and 90% of the time is model evaluation. The 210-clock and 320-clock rows therefore stand in the pending list. Fewer logic devices and fewer switching nodes an edge are the way to the budget.
 
 Every such stop met later fell 1.7 to 2 us into a 3 us fall of the bench's clk or on the rise of en, as the pin crossed the threshold of the header's first gate after a quiet stretch of long steps. The modulator decks now drive clk and en with 50 ns edges, whose breakpoints restart the steps short as the header switches, and run at trtol 1 (see Whole-modulator clock over its CPU budget).
+
+A stop away from any edge came back when INT1's amplifier reset switches became two devices each (failure note INT1's floating amplifier inputs in phase 2): mod_dc at ss_cold stopped at 51 us, 31 us after en rose, at every input, with gear or trap, maxord 2 or a maximum step of 10 us. There the latch and the dac settle slowly for the first time, with no clk edge to restart the steps short, and the waveforms of the runs with and without the change agree to 1 mV up to that instant. trtol 0.5 carried the run through but cost 10% more time a clock at every corner (40 clocks by hand: 8.8, 9.5 and 7.9 s at tt, ss_cold and ff_hot). The modulator decks now share an unloaded source in the host include whose corners, every 2 us for the 100 us after en rises, are breakpoints that keep the steps short there; with it, 40-clock runs of mod_dc at -50, 0 and +50% FS at each of tt, ss_cold and ff_hot went through.
