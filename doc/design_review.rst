@@ -113,7 +113,7 @@ The first whole modulator was read against its netlists and waveforms, and its s
      - INT1 loses a share of its state every clock. x1 returns to A2's trip point in each phase 1, so the whole state sits across the held-plate switch and is rebuilt on x1 in each phase 2.
      - serious
      - Not fixed. A held-output phase plan was reviewed (below), built in three sizings and taken back out (failure note INT1 held output: the free plate's common mode), and a middle-node capacitor on the held-plate stack was tried earlier; the present INT1 stays. A second, smaller loss was found and fixed: in phase 2 the off reset switches of A2's and A1's floating inputs leaked in proportion to the state, which A1 made up for by ramping its output. Each reset switch is now two devices whose middle goes to vinv in phase 2, within the present phase plan and levels (failure note INT1's floating amplifier inputs in phase 2). The held plate's loss in phase 1 remains. The INT1 hold bench now gives the leak per clock at states of about 0.39 FS of either sign as a figure at every corner (int1_leak), and int1_leak, int1_step and function_corners stand in the pending list with their figures.
-     - int1_hold (int1_leak): leak of 0.245% a clock at tt, 0.415% at ss_cold and 4.70% at ff_hot; 16.2% at ff 0.36 V 70 C (make crossings). int1_offset (int1_step) and mod_dc (function_corners) in CI: +5.02% FS at -50% FS and -5.00% FS at +50% FS at ff_hot.
+     - int1_hold (int1_leak): leak of 0.239% a clock at tt, 0.410% at ss_cold and 4.81% at ff_hot, and 13.7% at ff 0.36 V 70 C (Crossings and mismatch); 0.245, 0.415, 4.70 and 16.2% before the reset switches were split. Hand runs of the int1_offset deck: the phase 2 loss fell from 1.24% to 0.04% of the state at ff_hot and from 18.5% to 0.31% at ff 0.36 V 70 C, and the phase 1 loss stays at 3.4% and 14.1%. mod_dc (function_corners) in the previous CI run: +5.02% FS at -50% FS and -5.00% FS at +50% FS at ff_hot.
    * - 13
      - mod_dc defined its own vin_pct after the value that signoff writes for a row, and ngspice keeps the later definition, so function_corners ran at 0% FS.
      - serious
