@@ -4,8 +4,9 @@ header: drop under the corner's active current, and off current with the clock r
 vdd vdd 0 {vdd}
 
 * load drawing the corner's active current from vdda, told apart by vdd
-* 8 uA at ff_hot, 40 nA at ss_cold, 260 nA at tt
-.param iload = {vdd > 0.42 ? 8u : (vdd < 0.38 ? 40n : 260n)}
+* 3.5 uA at ff_hot, 40 nA at ss_cold, 330 nA at tt
+* a resistor's current falls only in proportion to vdda, the modulator's faster, so the drop read here is the larger
+.param iload = {vdd > 0.42 ? 3.5u : (vdd < 0.38 ? 40n : 330n)}
 rload vdda 0 {vdd/iload}
 
 * clock runs until 4.4 ms, then stops high

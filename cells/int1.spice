@@ -2,15 +2,16 @@
 
 * input pass gates, phase 1
 * pass gates only here and on the dac side, where the plate swings rail to rail; n-wells on vdd
-xmip csp b1 vinp vss sg13_lv_nmos w=0.5u l=0.5u
+* input nmos at l = 0.13 um: in sleep it leaks 13 times less from the sensor than at 0.5 um
+xmip csp b1 vinp vss sg13_lv_nmos w=0.5u l=0.13u
 xpip csp g1n vinp vdd sg13_lv_pmos w=1u l=0.5u
-xmin csn b1 vinn vss sg13_lv_nmos w=0.5u l=0.5u
+xmin csn b1 vinn vss sg13_lv_nmos w=0.5u l=0.13u
 xpin csn g1n vinn vdd sg13_lv_pmos w=1u l=0.5u
 
-* dac pass gates, phase 2
-xmdp csp b2 dacp vss sg13_lv_nmos w=0.5u l=0.5u
+* dac pass gates, phase 2, nmos short like the input's
+xmdp csp b2 dacp vss sg13_lv_nmos w=0.5u l=0.13u
 xpdp csp g2n dacp vdd sg13_lv_pmos w=1u l=0.5u
-xmdn csn b2 dacn vss sg13_lv_nmos w=0.5u l=0.5u
+xmdn csn b2 dacn vss sg13_lv_nmos w=0.5u l=0.13u
 xpdn csn g2n dacn vdd sg13_lv_pmos w=1u l=0.5u
 
 * sampling capacitors, 0.5 pF, bottom plate on the driven side

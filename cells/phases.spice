@@ -70,14 +70,16 @@ xi7p p2n p2 vdda vbp sg13_lv_pmos w=0.9u l=0.5u
 cp2n p2n vss 2f
 
 * pass-gate pmos drive on vdd, high while ena is low
-* short stacked nmos and long pmos, to keep sleep leakage low at ff_hot
+* two l = 0.13 um ena devices below each, and long pmos, to keep sleep leakage low at ff_hot
 xgn11n g1n p1 gn1m vss sg13_lv_nmos w=0.3u l=0.5u
-xgn12n gn1m ena vss vss sg13_lv_nmos w=0.3u l=0.5u
+xgn12n gn1m ena gn1c vss sg13_lv_nmos w=0.5u l=0.13u
+xgn13n gn1c ena vss vss sg13_lv_nmos w=0.5u l=0.13u
 xgn11p g1n p1 vdd vdd sg13_lv_pmos w=0.3u l=1u
 xgn12p g1n ena vdd vdd sg13_lv_pmos w=0.3u l=1u
 cg1n g1n vss 2f
 xgn21n g2n p2 gn2m vss sg13_lv_nmos w=0.3u l=0.5u
-xgn22n gn2m ena vss vss sg13_lv_nmos w=0.3u l=0.5u
+xgn22n gn2m ena gn2c vss sg13_lv_nmos w=0.5u l=0.13u
+xgn23n gn2c ena vss vss sg13_lv_nmos w=0.5u l=0.13u
 xgn21p g2n p2 vdd vdd sg13_lv_pmos w=0.3u l=1u
 xgn22p g2n ena vdd vdd sg13_lv_pmos w=0.3u l=1u
 cg2n g2n vss 2f

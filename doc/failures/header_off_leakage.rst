@@ -14,4 +14,4 @@ The switch is 40 um wide at l = 0.5 um, sized for the drop at ff_hot, and its su
 Fix
 ---
 
-Not done yet. Two devices of 80 um in series, with the same drop, were tried and leaked as much, 10.9 nA at ff_hot. The candidate left is a header gate driven above vdd in sleep, which needs a booster on the always-on supply. The row header_off stands in the pending list.
+Two devices of 80 um in series, with the same drop, were tried and leaked as much, 10.9 nA at ff_hot. The switch is now 8 um, with short stacked nMOS in the logic, and the header bench reads 1.45 nA at ff_hot. Its drop at ff_hot is then 18.5 mV. The failure note Powered-down current at ff_hot gives the whole fix.
