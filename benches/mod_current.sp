@@ -14,7 +14,7 @@ ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
 * gate and newton failed (x1 within 0.1 mV and the same bits as at trtol 0.1)
 .options trtol=1
 
-.save i(vsup) i(vbias)
+.save i(vsup) i(vbias) v(xdut.vdda)
 .control
 tran 10u 16.6015625m
 meas tran isup avg i(vsup) from=12.6953125m to=16.6015625m
@@ -23,5 +23,13 @@ let idd_na = -isup*1e9
 let ibp_na = ibp*1e9
 echo "idd_na = $&idd_na"
 echo "ibp_na = $&ibp_na"
+
+* switched rail behind the header, its mean and its lowest over the same clocks
+meas tran vdda_avg avg v(xdut.vdda) from=12.6953125m to=16.6015625m
+meas tran vdda_min min v(xdut.vdda) from=12.6953125m to=16.6015625m
+let vdda_mv = 1e3*vdda_avg
+let vdda_min_mv = 1e3*vdda_min
+echo "vdda_mv = $&vdda_mv"
+echo "vdda_min_mv = $&vdda_min_mv"
 .endc
 .end

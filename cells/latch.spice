@@ -65,6 +65,12 @@ xn16 q qb vss vss sg13_lv_nmos w=0.15u l=2u
 xp17 qb q vdda vbp sg13_lv_pmos w=0.15u l=2u
 xn17 qb q vss vss sg13_lv_nmos w=0.15u l=2u
 
+* power-up preset
+* qb rides up with vdda, so the keeper settles to q low during the header's soft ramp; left
+* balanced it flipped late at full vdda at ss_cold and swung the dac in an edge no clock marks,
+* which the start-up run could not step through
+xpre qb vdda cap_cmim w=4u l=4u
+
 * wire
 cwa a vss 2f
 cwb b vss 2f
