@@ -3,11 +3,13 @@ header: drop under the corner's active current, and off current with the clock r
 * supplies and pins
 vdd vdd 0 {vdd}
 
-* load drawing the corner's active current from vdda, told apart by vdd
-* 3.5 uA at ff_hot, 40 nA at ss_cold, 330 nA at tt
-* a resistor's current falls only in proportion to vdda, the modulator's faster, so the drop read here is the larger
-.param iload = {vdd > 0.42 ? 3.5u : (vdd < 0.38 ? 40n : 330n)}
-rload vdda 0 {vdd/iload}
+* load copying the modulator's active current from vdda
+* 53 of the amplifiers' unit inverter at its own trip point follow the corner and vdda as the four
+* amplifiers do; the resistor stands for the part that follows vdda only, the clocked
+* logic, boosters and dac, about 1.4 nA at ss_cold
+xlun ld ld 0 0 sg13_lv_nmos w=0.15u l=4u m=53
+xlup ld ld vdda 0 sg13_lv_pmos w=0.45u l=4u m=53
+rload vdda 0 270meg
 
 * clock runs until 4.4 ms, then stops high
 vclk clks 0 pwl(0 0 0.5m 0 0.501m {vdd} 0.988m {vdd} 0.989m 0 1.477m 0 1.478m {vdd} 1.965m {vdd} 1.966m 0 2.453m 0 2.454m {vdd} 2.941m {vdd} 2.942m 0 3.430m 0 3.431m {vdd} 3.918m {vdd} 3.919m 0 4.406m 0 4.407m {vdd})
@@ -37,6 +39,9 @@ meas tran vs find v(vdd) at=1u
 meas tran va avg v(vdda) from=1.465m to=2.441m
 let drop_mv = 1e3*(vs - va)
 echo drop_mv = $&drop_mv
+meas tran ion avg i(vdd) from=1.465m to=2.441m
+let load_na = -1e9*ion
+echo load_na = $&load_na
 
 * off with clk running, over one clock after en fell
 meas tran ioff avg i(vdd) from=3.418m to=3.9m
