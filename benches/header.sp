@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 
 * load copying the modulator's active current from vdda
 * 53 of the amplifiers' unit inverter at its own trip point follow the corner and vdda as the four
-* amplifiers do; the resistor stands for the part that follows vdda only, the clocked
-* logic, boosters and dac, about 1.4 nA at ss_cold
+* amplifiers do; the resistor stands for the rest, which follows vdda but hardly the corner,
+* about 1.3 nA at ss_cold; sized to mod_current at tt, ss_cold and ff_hot
 xlun ld ld 0 0 sg13_lv_nmos w=0.15u l=4u m=53
 xlup ld ld vdda 0 sg13_lv_pmos w=0.45u l=4u m=53
 rload vdda 0 270meg

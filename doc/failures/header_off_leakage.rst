@@ -14,4 +14,4 @@ The switch is 40 um wide at l = 0.5 um, sized for the drop at ff_hot, and its su
 Fix
 ---
 
-Two devices of 80 um in series, with the same drop, were tried and leaked as much, 10.9 nA at ff_hot. The switch is now 8 um, with short stacked nMOS in the logic, and the header bench reads 1.45 nA at ff_hot. Its drop at ff_hot is then 18.5 mV. The failure note Powered-down current at ff_hot gives the whole fix.
+Two devices of 80 um in series, with the same drop, were tried and leaked as much, 10.9 nA at ff_hot. The switch is now 8 um, with short stacked nMOS in the logic, and the header bench reads 1.45 nA at ff_hot with clk running and with clk stopped high, 0.037 nA at tt and 0.0023 nA at ss_cold (schematic, `signoff sim signoff/subvolt.toml header --corner CORNER`). Its drop at ff_hot is then 18.2 mV, which the failure note Header drop at ff_hot covers. The failure note Powered-down current at ff_hot gives the whole fix.

@@ -4,16 +4,50 @@ Power-down revision that stopped the start-up run at ss_cold
 Failure
 -------
 
-The powered-down current reads 18.5 nA at ff_hot against the specification's 3 nA (mod_sleep, schematic). A revision of the header and the always-on logic, made on a branch and not merged, brought it to 2.45 nA at ff_hot, 0.073 nA at tt and 0.0042 nA at ss_cold (mod_sleep, schematic, `signoff sim` at each corner), but the whole modulator's start-up run then stopped at ss_cold with "timestep too small" 246 us after the start, while the header turned on, and the header's drop at ff_hot rose to 18.5 mV against the project's own 10 mV.
+The revision of the header and the always-on logic that brought the powered-down current to 2.45 nA at ff_hot (failure note Powered-down current at ff_hot) stopped the whole modulator's start-up run at ss_cold with "timestep too small" 246 us after the start, while the header turned on. A wider pull-down on the header's gate moved the stop to 134 us, and the original gate driver of the 40 um header, which ramps the gate in about 20 us, moved it to 74 us.
 
 Cause
 -----
 
-An operating point of the mod_sleep deck at ff_hot, with a 0 V probe on each block's supply pin, split the 17.1 to 19.7 nA of the present design into the header switch (5.07 nA), the header's logic (4.75 nA with clk high, 7.30 nA with clk low), the dac (2.52 nA), the phases' pass-gate drives (1.79 nA) and 1.51 nA on each input through the off input switches. At ff_hot the kit's lv nMOS leaks most near l = 0.5 um: a 0.15 um device leaks 2.56 nA at l = 0.5 um, 1.19 nA at l = 8 um and 0.18 nA at l = 0.13 um. No length, finger width or stack of the lv pMOS gave the header switch a ratio of its current at a 10 mV drop to its off current of more than about 1,800, while the active current at ff_hot, about 3.5 uA, and the off bound of 1.5 nA ask for about 2,300.
-
-The revision cut the switch from 40 um to 8 um, made every nMOS path that is off in sleep two l = 0.13 um devices in series (header latch and clock gate, the header's gate-driver pull-down, the phases' enable foot, the dac's enable foot), gave INT1's input and dac pass gates l = 0.13 um nMOS, and cut the soft-start capacitor to 18 um by 18 um. The sleep current fell to 2.43 nA held and 2.45 nA with clk running at ff_hot, with the header switch at 1.04 nA and each input at 0.082 nA, and header_off to 1.45 nA. The start-up failure followed the header's turn-on ramp: a wider gate-driver pull-down moved it to 134 us.
+The latch's output pair q, qb is held between decisions by a weak cross-coupled keeper and nothing else. It powers up balanced, and the first decision comes only with the first phase 1, 488 us after the start. Read from the waveforms of the stopped runs, q and qb stayed equal while vdda rose and began to part only once vdda was near its final 0.352 V. Each run stopped at the same state of that parting, q at 0.18 V and qb at 0.077 V, whatever the turn-on ramp, when the dac's gate drive crossed its threshold and dacp set off on a rail-to-rail edge at an instant that no clk or en edge marks. With trtol at 1, the modulator decks rely on the 50 ns clk and en edges to restart the steps short, so ngspice stepped from about 1 us into that edge and Newton failed. The revision's ena foot of the dac, two 2 um devices of l = 0.13 um, only changed the timing of the flip: the dac's original foot let the same run pass through it, and so did the 40 um switch.
 
 Fix
 ---
 
-Not done yet. The present header stays in the design, and sleep_current and header_off stand in the pending list. The revision needs a header turn-on that the transient carries at ss_cold, and runs of mod_startup, mod_dc, int1_offset and int1_hold at every corner, before it is merged. The header's drop at ff_hot is the project's target, not the specification's, and a larger drop may be used once every block is shown working at the resulting vdda at ff_hot: in the revision's mod_current run at ff_hot vdda averaged 0.414 V with dips to 0.388 V for under 1 us at phase edges, and the clocks bench at ff, 0.41 V kept its boosted end level at 1.66 VDD.
+A 4 um by 4 um MIM capacitor from qb to vdda presets the latch at power-up. qb rides up with vdda, so the keeper settles to q low while vdda is still below 0.2 V at ss_cold, and the dac takes its state during the header's soft ramp, before any clock edge. The same revised header and gate driver (8 um switch, 18 um by 18 um soft-start capacitor, two l = 0.13 um pull-down devices) then start the modulator at every corner. The original fast gate driver also starts it at ss_cold with the preset (a hand run of the start-up deck, 0.6 ms). The header's drop at ff_hot, which the revision raised, is in the failure note Header drop at ff_hot.
+
+The rows, schematic, from `signoff sim signoff/subvolt.toml BENCH --corner CORNER`:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - INT1 output common mode after 8 clocks (mV)
+     - 0.486
+     - 0.921
+     - 0.521
+     - mod_startup
+   * - INT2 output common mode after 8 clocks (mV)
+     - 0.123
+     - 0.402
+     - 0.130
+     - mod_startup
+   * - Inverter-threshold bias after 8 clocks (mV)
+     - 0.0027
+     - 1.12
+     - 0.0114
+     - mod_startup
+   * - Boosted level after 8 clocks (%)
+     - 0.011
+     - 0.0082
+     - 0.0058
+     - mod_startup
+   * - Powered-down current (nA)
+     - 0.073
+     - 0.0042
+     - 2.45
+     - mod_sleep

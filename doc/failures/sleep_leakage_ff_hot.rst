@@ -16,4 +16,28 @@ Fix
 
 Every nMOS path that is off in sleep in the header, the pass-gate drives and the dac's gate drive has two l = 0.13 um devices in series, and the input and dac switches of INT1 are nMOS of l = 0.13 um. These short devices conduct less than those of 0.5 um, so no edge became faster. The header switch is 8 um, and its gate capacitor is 0.48 pF, so that its weaker pull-down still turns it on within about 140 us at ss_cold.
 
-mod_sleep now reads 2.45 nA at ff_hot, 0.073 nA at tt and 0.0042 nA at ss_cold. At ff_hot the header switch leaks 1.04 nA, the header logic 0.44 nA, the dac 0.64 nA, the pass-gate drives 0.15 nA and each input 0.082 nA. The header drops 18.5 mV at ff_hot under a 3.5 uA load, where the modulator runs with vdda at 0.414 V on average, and the clocks, latch and fdamp benches at ff, 0.41 V and 70 C meet their rows.
+The whole modulator's start-up run then stopped at ss_cold as the header turned on, which a power-up preset of the latch fixed (failure note Power-down revision that stopped the start-up run at ss_cold).
+
+mod_sleep now reads 2.45 nA at ff_hot, 0.073 nA at tt and 0.0042 nA at ss_cold (schematic, `signoff sim signoff/subvolt.toml mod_sleep --corner CORNER`, the larger of clk stopped high and clk running). The split below is from the same deck at ff_hot with a 0 V probe on each block's supply pin and on the header's vdda output, averaged over the clocks with clk running (clk stopped high differs by under 0.02 nA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current at ff_hot (nA)
+   * - Header switch
+     - 1.04
+   * - Header logic (enable latch, clock gate, gate driver)
+     - 0.44
+   * - dac gate drive and drivers
+     - 0.64
+   * - Pass-gate drives of phases
+     - 0.15
+   * - n-wells of the pass gates in INT1 and INT2
+     - 0.008
+   * - Inputs vinp and vinn, through the off input switches
+     - 0.16 (0.082 each)
+   * - Total
+     - 2.45
+
+The header then drops 18.2 mV at ff_hot's active current (failure note Header drop at ff_hot).
