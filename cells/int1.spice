@@ -8,10 +8,12 @@ xpip csp g1n vinp vdd sg13_lv_pmos w=1u l=0.5u
 xmin csn b1 vinn vss sg13_lv_nmos w=0.5u l=0.13u
 xpin csn g1n vinn vdd sg13_lv_pmos w=1u l=0.5u
 
-* dac pass gates, phase 2, nmos short like the input's
-xmdp csp b2 dacp vss sg13_lv_nmos w=0.5u l=0.13u
+* dac pass gates, phase 2
+* nmos at l = 0.5 um: at 0.13 um the step per clock fell 2.7% at tt; the short input
+* switch in series already sets the sensor's sleep current
+xmdp csp b2 dacp vss sg13_lv_nmos w=0.5u l=0.5u
 xpdp csp g2n dacp vdd sg13_lv_pmos w=1u l=0.5u
-xmdn csn b2 dacn vss sg13_lv_nmos w=0.5u l=0.13u
+xmdn csn b2 dacn vss sg13_lv_nmos w=0.5u l=0.5u
 xpdn csn g2n dacn vdd sg13_lv_pmos w=1u l=0.5u
 
 * sampling capacitors, 0.5 pF, bottom plate on the driven side
