@@ -49,7 +49,7 @@ chg hg vss 2f
 xsoft hg vss cap_cmim w=18u l=18u
 
 * header switch
-* sized for sleep leakage, about 1 na at ff_hot; it then drops about 20 mv at ff_hot's active current
+* sized for sleep leakage, about 1 na at ff_hot; it then drops about 18 mv at ff_hot's active current
 * no length or stack of the kit's lv pmos beats about 1800 between its current at 10 mv and its off current
 * l near 0.5 um and wide fingers have the best ratio
 xsw vdda hg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2

@@ -132,8 +132,8 @@ The first whole modulator was read against its netlists and waveforms, and its s
    * - 16
      - Power-down current at ff_hot, 19.8 nA against 3 nA.
      - serious
-     - The header switch is 8 um, every nMOS path that is off in sleep is two l = 0.13 um devices in series, and INT1's input and dac switches are nMOS of l = 0.13 um (failure note Powered-down current at ff_hot). A MIM capacitor from qb to vdda presets the latch at power-up, so the modulator starts through the slower header turn-on at every corner (failure note Power-down revision that stopped the start-up run at ss_cold). The header then drops 18.2 mV at ff_hot against the project's 10 mV, and INT1's step at ff_hot loses about 11 points more at that vdda, so header_drop stands in the pending list (failure note Header drop at ff_hot).
-     - mod_sleep: 2.45 nA at ff_hot, 0.073 nA at tt and 0.0042 nA at ss_cold; header: off 1.45 nA at ff_hot, drop 18.2 mV at ff_hot; mod_startup meets its four rows at every corner
+     - The header switch is 8 um, every nMOS path that is off in sleep is two l = 0.13 um devices in series, and INT1's input switches are nMOS of l = 0.13 um (failure notes Powered-down current at ff_hot and INT1 step with short dac switches). A MIM capacitor from qb to vdda presets the latch at power-up, so the modulator starts through the slower header turn-on at every corner (failure note Power-down revision that stopped the start-up run at ss_cold). The header then drops 18.2 mV at ff_hot against the project's 10 mV, and INT1's step at ff_hot loses about 10.6 points more at that vdda, so header_drop stands in the pending list (failure note Header drop at ff_hot).
+     - mod_sleep: 2.64 nA at ff_hot, 0.081 nA at tt and 0.0051 nA at ss_cold; header: off 1.45 nA at ff_hot, drop 18.2 mV at ff_hot; mod_startup meets its four rows at every corner
    * - 17
      - The comparator's output floated between phases, and the latch bench picked its phase timing from the supply.
      - minor

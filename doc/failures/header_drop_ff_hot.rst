@@ -22,11 +22,11 @@ The bench now loads vdda with 53 copies of the amplifiers' unit inverter at its 
      - 4.84
      - 310
      - 395.3
-     - 368.4
+     - 368.5
    * - ss_cold
      - 9.38
      - 1.37
-     - 9.60
+     - 9.61
      - 358.6
      - 333.2
    * - ff_hot
@@ -73,16 +73,16 @@ The drop at ff_hot may grow where every block is shown working at the resulting 
      - latch
    * - INT1 step per clock at 10% FS against C_S/C_F (%)
      - -27.7
-     - -38.2
+     - -38.1
      - int1_offset, no mismatch
    * - INT1 offset at zero input (% FS)
-     - -0.00004
+     - -0.00006
      - -0.00001
      - int1_offset, no mismatch
 
-The int1_offset bench ties vdda to vdd. A hand copy of it that holds vdda 18 mV under vdd at 0.44 V, so that the inputs, the dac and the pass-gate drives stay at 0.44 V, read -38.7% for the step at ff_hot.
+The int1_offset bench ties vdda to vdd. A hand copy of it that holds vdda 18 mV under vdd at 0.44 V, so that the inputs, the dac and the pass-gate drives stay at 0.44 V, read -38.3% for the step at ff_hot.
 
-The clocks, latch and the other figures hold at 0.422 V, but INT1, whose step already misses at ff_hot by its loss of state in each clock (int1_leak), loses about 11 points more. The drop therefore is not shown harmless, and header_drop stands in the pending list.
+The clocks, latch and the other figures hold at 0.422 V, but INT1, whose step already misses at ff_hot by its loss of state in each clock (int1_leak), loses about 10.6 points more. The drop therefore is not shown harmless, and header_drop stands in the pending list.
 
 Fix
 ---

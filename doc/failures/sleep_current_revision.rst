@@ -14,7 +14,7 @@ The latch's output pair q, qb is held between decisions by a weak cross-coupled 
 Fix
 ---
 
-A 4 um by 4 um MIM capacitor from qb to vdda presets the latch at power-up. qb rides up with vdda, so the keeper settles to q low while vdda is still below 0.2 V at ss_cold, and the dac takes its state during the header's soft ramp, before any clock edge. The same revised header and gate driver (8 um switch, 18 um by 18 um soft-start capacitor, two l = 0.13 um pull-down devices) then start the modulator at every corner. The original fast gate driver also starts it at ss_cold with the preset (a hand run of the start-up deck, 0.6 ms). The header's drop at ff_hot, which the revision raised, is in the failure note Header drop at ff_hot.
+A 4 um by 4 um MIM capacitor from qb to vdda presets the latch at power-up. qb rides up with vdda, so the keeper settles to q low while vdda is still below 0.2 V at ss_cold, and the dac takes its state during the header's soft ramp, before any clock edge. The same revised header and gate driver (8 um switch, 18 um by 18 um soft-start capacitor, two l = 0.13 um pull-down devices) then start the modulator at every corner. The original fast gate driver also starts it at ss_cold with the preset (a hand run of the start-up deck to 0.6 ms, with INT1's dac switches still short). The header's drop at ff_hot, which the revision raised, is in the failure note Header drop at ff_hot.
 
 The rows, schematic, from `signoff sim signoff/subvolt.toml BENCH --corner CORNER`:
 
@@ -27,27 +27,27 @@ The rows, schematic, from `signoff sim signoff/subvolt.toml BENCH --corner CORNE
      - ff_hot
      - Bench
    * - INT1 output common mode after 8 clocks (mV)
-     - 0.486
-     - 0.921
-     - 0.521
+     - 0.365
+     - 0.257
+     - 0.503
      - mod_startup
    * - INT2 output common mode after 8 clocks (mV)
-     - 0.123
-     - 0.402
-     - 0.130
+     - 0.200
+     - 0.580
+     - 0.136
      - mod_startup
    * - Inverter-threshold bias after 8 clocks (mV)
-     - 0.0027
-     - 1.12
-     - 0.0114
+     - 0.0017
+     - 0.406
+     - 0.0126
      - mod_startup
    * - Boosted level after 8 clocks (%)
-     - 0.011
-     - 0.0082
-     - 0.0058
+     - 0.0070
+     - 0.00066
+     - 0.0051
      - mod_startup
    * - Powered-down current (nA)
-     - 0.073
-     - 0.0042
-     - 2.45
+     - 0.081
+     - 0.0051
+     - 2.64
      - mod_sleep

@@ -14,11 +14,11 @@ The kit's lv nMOS leaks most near l = 0.5 um: at ff_hot a 0.15 um device leaks 2
 Fix
 ---
 
-Every nMOS path that is off in sleep in the header, the pass-gate drives and the dac's gate drive has two l = 0.13 um devices in series, and the input and dac switches of INT1 are nMOS of l = 0.13 um. These short devices conduct less than those of 0.5 um, so no edge became faster. The header switch is 8 um, and its gate capacitor is 0.48 pF, so that its weaker pull-down still turns it on within about 140 us at ss_cold.
+Every nMOS path that is off in sleep in the header, the pass-gate drives and the dac's gate drive has two l = 0.13 um devices in series, and INT1's input switches are nMOS of l = 0.13 um. Its dac switches were short too at first and are back at 0.5 um (failure note INT1 step with short dac switches). These short devices conduct less than those of 0.5 um, so no edge became faster. The header switch is 8 um, and its gate capacitor is 0.48 pF, so that its weaker pull-down still turns it on well within the first half clock: at ss_cold vdda reaches 90% about 205 us after en rises (a hand run of the start-up deck).
 
 The whole modulator's start-up run then stopped at ss_cold as the header turned on, which a power-up preset of the latch fixed (failure note Power-down revision that stopped the start-up run at ss_cold).
 
-mod_sleep now reads 2.45 nA at ff_hot, 0.073 nA at tt and 0.0042 nA at ss_cold (schematic, `signoff sim signoff/subvolt.toml mod_sleep --corner CORNER`, the larger of clk stopped high and clk running). The split below is from the same deck at ff_hot with a 0 V probe on each block's supply pin and on the header's vdda output, averaged over the clocks with clk running (clk stopped high differs by under 0.02 nA).
+mod_sleep now reads 2.64 nA at ff_hot, 0.081 nA at tt and 0.0051 nA at ss_cold (schematic, `signoff sim signoff/subvolt.toml mod_sleep --corner CORNER`, the larger of clk stopped high and clk running). The split below is from the same deck at ff_hot with a 0 V probe on each block's supply pin and on the header's vdda output, averaged over the clocks with clk running (clk stopped high differs by under 0.02 nA).
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,8 @@ mod_sleep now reads 2.45 nA at ff_hot, 0.073 nA at tt and 0.0042 nA at ss_cold (
    * - n-wells of the pass gates in INT1 and INT2
      - 0.008
    * - Inputs vinp and vinn, through the off input switches
-     - 0.16 (0.082 each)
+     - 0.36 (0.179 each)
    * - Total
-     - 2.45
+     - 2.64
 
 The header then drops 18.2 mV at ff_hot's active current (failure note Header drop at ff_hot).

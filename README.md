@@ -39,14 +39,14 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.63 | | | mod_sine, CI |
 | DC error at plus or minus 50% FS (% FS) | within 2 | -1.11 at -50%, +1.12 at +50% | -0.050 at -50%, +0.050 at +50% | +5.02 at -50%, -5.00 at +50% (missed) | mod_dc, CI |
 | Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.004 | -0.013 | -0.021 | mod_dc, CI |
-| Active supply current (nA) | 400 or less at tt | 309.9 | 9.60 | 3,281 | mod_current |
-| Powered-down current (nA) | 3 or less | 0.073 | 0.0042 | 2.45 | mod_sleep |
-| INT1 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.486 | 0.921 | 0.521 | mod_startup |
-| INT2 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.123 | 0.402 | 0.130 | mod_startup |
-| Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0027 | 1.12 | 0.0114 | mod_startup |
-| Boosted level, 8 clocks after enable (%) | 5 or less | 0.011 | 0.0082 | 0.0058 | mod_startup |
-| INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.21 to 0.30 | -0.74 to 0.50 | -0.27 to 0.34 | int1_offset |
-| INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | -0.63 | -3.72 (missed) | -27.8 (missed) | int1_offset |
+| Active supply current (nA) | 400 or less at tt | 310.0 | 9.61 | 3,281 | mod_current |
+| Powered-down current (nA) | 3 or less | 0.081 | 0.0051 | 2.64 | mod_sleep |
+| INT1 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.365 | 0.257 | 0.503 | mod_startup |
+| INT2 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.200 | 0.580 | 0.136 | mod_startup |
+| Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0017 | 0.406 | 0.0126 | mod_startup |
+| Boosted level, 8 clocks after enable (%) | 5 or less | 0.0070 | 0.00066 | 0.0051 | mod_startup |
+| INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.21 to 0.30 | -0.75 to 0.46 | -0.27 to 0.34 | int1_offset |
+| INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | -0.64 | -4.08 (missed) | -27.7 (missed) | int1_offset |
 | INT1 state lost in a clock at about 0.39 FS (%) | within 0.25 | 0.245 | 0.415 (missed) | 4.70 (missed) | int1_hold |
 | INT1 phase margin (deg) | 45 or more | 46.5 | 46.3 | 46.1 | stability |
 | INT2 phase margin (deg) | 45 or more | 92.3 | 90.8 | 99.2 | stability |
@@ -62,7 +62,7 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | fdamp supply current (nA) | | 77.6 | 1.88 | 874 | fdamp |
 | Modulator clock, elapsed time of a single-threaded run, eight runs at once (s) | 8 or less | 8.5 to 8.8 (missed) | 8.7 to 9.1 (missed) | 6.8 to 7.2 | mod_dc and mod_sine, CI |
 
-Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2. The mod_sleep, mod_startup, mod_current, clocks, header, latch and int1_offset rows are from this landing's power-down revision: an 8 um header switch, two l = 0.13 um nMOS in series on every path that is off in sleep, short input and dac switches in INT1 and a power-up preset of the latch (failure notes Powered-down current at ff_hot and Power-down revision that stopped the start-up run at ss_cold). The mod_dc, mod_sine, int1_hold and stability rows were made before it and not run again, and fdamp's cell is unchanged. The header bench loads vdda with a copy of the modulator's active current that follows the corner, 318 nA, 9.38 nA and 3.30 uA at tt, ss_cold and ff_hot against mod_current's 310 nA, 9.60 nA and 3.28 uA, and the header drops 18.2 mV at ff_hot against the project's 10 mV (failure note Header drop at ff_hot).
+Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2. The mod_sleep, mod_startup, mod_current, clocks, header, latch and int1_offset rows are from this landing's power-down revision: an 8 um header switch, two l = 0.13 um nMOS in series on every path that is off in sleep, short input switches in INT1 and a power-up preset of the latch (failure notes Powered-down current at ff_hot and Power-down revision that stopped the start-up run at ss_cold). The mod_dc, mod_sine, int1_hold and stability rows were made before it and not run again, and fdamp's cell is unchanged. The header bench loads vdda with a copy of the modulator's active current that follows the corner, 318 nA, 9.38 nA and 3.30 uA at tt, ss_cold and ff_hot against mod_current's 310 nA, 9.61 nA and 3.28 uA, and the header drops 18.2 mV at ff_hot against the project's 10 mV (failure note Header drop at ff_hot).
 
 The stability bench opens each loop at the break ports that INT1, INT2 and every amplifier carry at its cut, which the level above joins into one net, and finds each loop gain by Tian's method in the integrating phase. It first runs the phases and boosters on the clocks bench's loads and holds each switch gate that is on at its own booster's level at the end of its phase, 1.87, 1.93 and 1.64 VDD at the lowest at tt, ss_cold and ff_hot. Against an ideal 2 VDD the lower gates raise INT2's margin at ff_hot by 2.3 degrees and A3's common-mode margin by 3.1, and move INT1's by less than 0.1.
 
