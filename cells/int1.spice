@@ -2,14 +2,14 @@
 
 * input pass gates, phase 1
 * pass gates only here and on the dac side, where the plate swings rail to rail; n-wells on vdd
-* input nmos at l = 0.13 um: in sleep it leaks 13 times less from the sensor than at 0.5 um
+* input nmos at l = 0.13 um: in sleep at ff_hot the sensor loses about 8 times less current than at 0.5 um
 xmip csp b1 vinp vss sg13_lv_nmos w=0.5u l=0.13u
 xpip csp g1n vinp vdd sg13_lv_pmos w=1u l=0.5u
 xmin csn b1 vinn vss sg13_lv_nmos w=0.5u l=0.13u
 xpin csn g1n vinn vdd sg13_lv_pmos w=1u l=0.5u
 
 * dac pass gates, phase 2
-* nmos at l = 0.5 um: at 0.13 um the step per clock fell 2.7% at tt; the short input
+* nmos at l = 0.5 um: at 0.13 um the step per clock read 2.7% lower at tt; the short input
 * switch in series already sets the sensor's sleep current
 xmdp csp b2 dacp vss sg13_lv_nmos w=0.5u l=0.5u
 xpdp csp g2n dacp vdd sg13_lv_pmos w=1u l=0.5u

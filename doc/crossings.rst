@@ -149,20 +149,20 @@ Crossings
      - 1.77
      - clocks
    * - header_drop (10 mV or less)
-     - 49.5, missed
-     - 0.081, refused
-     - 0.151, refused
-     - 17.6, missed
-     - 1.74
-     - 0.42
+     - 0.96
+     - 16.6, missed
+     - 8.54
+     - 3.47
+     - 1.75
+     - 11.9, missed
      - header
    * - header_off (1.5 nA or less)
-     - 0.0070
-     - 9.69, missed
-     - 1.79, missed
-     - 0.045
-     - 0.034
-     - 1.48
+     - 0.0029
+     - 1.42
+     - 0.32
+     - 0.011
+     - 0.0076
+     - 0.20
      - header
 
 What failed, and why:
@@ -170,7 +170,7 @@ What failed, and why:
 - INT1's step and leak miss at every crossing but tt at 0.44 V and 0 C. This is INT1's loss of state in each clock (design review finding 12), worst at ff, 0.36 V, 70 C, where the hold bench's state reached only 10% FS because so much of it was lost. int1_step and int1_leak stand in the pending list with these figures.
 - The hold bench did not finish within 30 minutes at ss and tt at 0.44 V and 0 C and at ss with bcs passives. A copy of the ss, 0.44 V, 0 C run stopped at 9 ms showed A3, the amplifier of the bench's INT2 load, ringing in its common-mode loop once its output ran toward the rails (failure note A3's common-mode loop rings with its outputs at the rails). The case stands in the pending list as a3-common-mode-ring.
 - The stability bench stopped at ss, 0.44 V, 0 C in its first transient, that of the phases and boosters, with "timestep too small" on vbp at 0.2 ms, so no margin was found there. It stands in the pending list as stability-ss-hiv-cold.
-- The header bench draws a load current that it picks from the supply, 8 uA above 0.42 V, 40 nA below 0.38 V and 260 nA between, which is ff_hot's, ss_cold's and tt's active current. At the crossings the load therefore does not follow the corner: at ss and tt at 0.44 V the bench draws ff_hot's 8 uA, hence drops of 49.5 and 17.6 mV, and at 0.36 V and 70 C it draws 40 nA, a drop of under 0.2 mV that signoff refuses as a figure that seems not to be in mV. The header's drop at the crossings is therefore not known; the bench is listed in the pending list as header-bench-load. The bench now draws a copy of the modulator's active current that follows the corner by itself (failure note Header drop at ff_hot), and the crossings have not been run again with it. The off leakage at ff and tt at 0.36 V and 70 C misses as at ff_hot (header_off).
+- The header rows are from the power-down revision (8 um switch) and the header bench's present load, a copy of the modulator's active current that follows the corner by itself (failure note Header drop at ff_hot), run with `signoff sim sweeps/crossings.toml header`. That load was matched to mod_current only at tt, ss_cold and ff_hot. It draws 1.50 uA at ff, 0.36 V, 70 C and 1.39 uA at ff with wcs passives, where the drop misses as at ff_hot (header_drop), and the off leakage meets 1.5 nA at every crossing, 1.42 nA at the most. At tt at 0.36 V and 0.44 V and 27 C the drop is 4.75 and 5.51 mV and the off leakage 0.036 and 0.039 nA.
 
 Mismatch
 --------
