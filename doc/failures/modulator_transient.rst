@@ -31,4 +31,4 @@ The cost is CPU time. The run took 560 s for 10 clocks, about 56 s a clock again
 
 Every such stop met later fell 1.7 to 2 us into a 3 us fall of the bench's clk or on the rise of en, as the pin crossed the threshold of the header's first gate after a quiet stretch of long steps. The modulator decks now drive clk and en with 50 ns edges, whose breakpoints restart the steps short as the header switches, and run at trtol 1 (see Whole-modulator clock over its CPU budget).
 
-A stop away from any edge came back when INT1's amplifier reset switches became two devices each (failure note INT1's floating amplifier inputs in phase 2): mod_dc at ss_cold stopped at 51 us, 31 us after en rose, at every input, with gear or trap, maxord 2 or a maximum step of 10 us. There the latch and the dac settle slowly for the first time, with no clk edge to restart the steps short, and the waveforms of the runs with and without the change agree to 1 mV up to that instant. trtol 0.5 carried the run through but cost 10% more time a clock at every corner (40 clocks by hand: 8.8, 9.5 and 7.9 s at tt, ss_cold and ff_hot). The modulator decks now share an unloaded source in the host include whose corners, every 2 us for the 100 us after en rises, are breakpoints that keep the steps short there; with it, 40-clock runs of mod_dc at -50, 0 and +50% FS at each of tt, ss_cold and ff_hot went through.
+A stop away from any edge came back when INT1's amplifier reset switches became two devices each (failure note INT1's floating amplifier inputs in phase 2): mod_dc at ss_cold stopped at 51 us, 31 us after en rose, at every input, with gear or trap, maxord 2 or a maximum step of 10 us. There the latch and the dac settle slowly for the first time, with no clk edge to restart the steps short, and the waveforms of the runs with and without the change agree to 1 mV up to that instant. trtol 0.5 carried the run through but cost 10% more time a clock at every corner (40 clocks by hand: 8.8, 9.5 and 7.9 s at tt, ss_cold and ff_hot). The modulator decks now share an unloaded source in the host include whose corners, every 2 us for the 100 us after en rises, are breakpoints that keep the steps short there; with it, 40-clock runs of mod_dc at -50, 0 and +50% FS at each of tt, ss_cold and ff_hot went through. The cause of the late edge was then found and fixed in the power-down revision: the latch powered up balanced and flipped only once vdda was nearly full, and a small capacitor from qb to vdda now presets it during the header's ramp (failure note Power-down revision that stopped the start-up run at ss_cold). With the preset and without the breakpoints, 40-clock runs of mod_dc at ss_cold at -50, 0 and +50% FS went through as well. The breakpoints stay, since start-up is the one stretch in which no clk edge restarts the steps short.
