@@ -53,13 +53,14 @@ xload x1p x1n dcm dcm x2p x2n vinv vinv vinv vinv a3cm a3cm vinv b1 b2 b2e g1n v
 .control
 tran 10u 37.11m
 
-* x1 after the transfer of clock k, read at (k+1) tclk - 5.1 us
+* x1 after the transfer of clock k, read at (k+1) tclk - 15 us, while b2e is still high: int2
+* takes its sample when b2e falls, and once b2 falls the loop is open and x1 runs freely
 let x1d = v(x1p)-v(x1n)
-meas tran xa find x1d at=9.7605m
-meas tran xb find x1d at=15.6199m
-meas tran xc find x1d at=28.3152m
-meas tran xd find x1d at=34.1746m
-meas tran xe find x1d at=37.1043m
+meas tran xa find x1d at=9.7506m
+meas tran xb find x1d at=15.6100m
+meas tran xc find x1d at=28.3053m
+meas tran xd find x1d at=34.1647m
+meas tran xe find x1d at=37.0944m
 let vd = v(vdd)[0]
 
 .include benches/hold.inc
