@@ -14,8 +14,10 @@ xmdn csn b2 dacn vss sg13_lv_nmos w=0.5u l=0.5u
 xpdn csn g2n dacn vdd sg13_lv_pmos w=1u l=0.5u
 
 * sampling capacitors, 0.5 pF, bottom plate on the driven side
-xcsp sp csp cap_cmim w=18.16u l=18.16u
-xcsn sn csn cap_cmim w=18.16u l=18.16u
+* 18.13 um, not 18.16: the kit's edge capacitance raises the small plate's share, and 18.16 um
+* gave c_s/c_f 0.36% above 1/8
+xcsp sp csp cap_cmim w=18.13u l=18.13u
+xcsn sn csn cap_cmim w=18.13u l=18.13u
 
 * summing node reset, early phase 1
 * l = 1u keeps the off leakage near 1 pA at ff_hot, with the gate vdd/2 below the source
@@ -28,10 +30,13 @@ xcfn sn cfn cap_cmim w=51.37u l=51.37u
 
 * held plate switch, phase 2
 * two in series because the held plate follows x1 and leaks about 9 times more at full swing
-xmfp1 cfp b2 cfpm vss sg13_lv_nmos w=2u l=1u
-xmfp2 cfpm b2 x1p vss sg13_lv_nmos w=2u l=1u
-xmfn1 cfn b2 cfnm vss sg13_lv_nmos w=2u l=1u
-xmfn2 cfnm b2 x1n vss sg13_lv_nmos w=2u l=1u
+* minimum length, not 1u: the short channel's higher threshold leaks 33 times less at ff_hot for
+* 3.6 times the on resistance, and the small gate puts 44 times less channel charge on the held
+* plate when b2 falls; 2u by 1u lost 5% of the state a clock at ff_hot and gained 0.5% at ss 0.44 v 0 c
+xmfp1 cfp b2 cfpm vss sg13_lv_nmos w=0.3u l=0.15u
+xmfp2 cfpm b2 x1p vss sg13_lv_nmos w=0.3u l=0.15u
+xmfn1 cfn b2 cfnm vss sg13_lv_nmos w=0.3u l=0.15u
+xmfn2 cfnm b2 x1n vss sg13_lv_nmos w=0.3u l=0.15u
 
 * offset storage to a1, 1 pF
 xchp h1p sp cap_cmim w=25.68u l=25.68u

@@ -167,7 +167,7 @@ Crossings
 
 What failed, and why:
 
-- INT1's step and leak miss at every crossing but tt at 0.44 V and 0 C. This is INT1's loss of state in each clock (design review finding 12), worst at ff, 0.36 V, 70 C, where the hold bench's state reached only 10% FS because so much of it was lost. int1_step and int1_leak stand in the pending list with these figures.
+- INT1's step and leak miss at every crossing but tt at 0.44 V and 0 C. This is INT1's loss of state in each clock (design review finding 12), worst at ff, 0.36 V, 70 C, where the hold bench's state reached only 10% FS because so much of it was lost. int1_step and int1_leak stand in the pending list with these figures. The table's INT1 figures were read 5.1 us before the clock edge, after b2 falls, and with the former held-plate switch of 2 um by 1 um. Read 15 us before the edge and with the switch of 0.3 um by 0.15 um (failure note INT1 step too large at ss, 0.44 V, 0 C), ss at 0.44 V and 0 C reads +0.64% for int1_step and -0.083% for int1_leak, and ss with bcs passives reads +0.71% and -0.085%. int1_step reads -5.96% at ff, 0.36 V, 70 C and -0.63% at tt, 0.36 V, 70 C. The other INT1 figures at the crossings have not been rerun.
 - The hold bench did not finish within 30 minutes at ss and tt at 0.44 V and 0 C and at ss with bcs passives. A copy of the ss, 0.44 V, 0 C run stopped at 9 ms showed A3, the amplifier of the bench's INT2 load, ringing in its common-mode loop once its output ran toward the rails (failure note A3's common-mode loop rings with its outputs at the rails). The case stands in the pending list as a3-common-mode-ring.
 - The stability bench stopped at ss, 0.44 V, 0 C in its first transient, that of the phases and boosters, with "timestep too small" on vbp at 0.2 ms, so no margin was found there. It stands in the pending list as stability-ss-hiv-cold.
 - The header bench draws a load current that it picks from the supply, 8 uA above 0.42 V, 40 nA below 0.38 V and 260 nA between, which is ff_hot's, ss_cold's and tt's active current. At the crossings the load therefore does not follow the corner: at ss and tt at 0.44 V the bench draws ff_hot's 8 uA, hence drops of 49.5 and 17.6 mV, and at 0.36 V and 70 C it draws 40 nA, a drop of under 0.2 mV that signoff refuses as a figure that seems not to be in mV. The header's drop at the crossings is therefore not known; the bench is listed in the pending list as header-bench-load. The off leakage at ff and tt at 0.36 V and 70 C misses as at ff_hot (header_off).

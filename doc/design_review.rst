@@ -112,8 +112,8 @@ The first whole modulator was read against its netlists and waveforms, and its s
    * - 12
      - INT1 loses a share of its state every clock. x1 returns to A2's trip point in each phase 1, so the whole state sits across the held-plate switch and is rebuilt on x1 in each phase 2.
      - serious
-     - Not fixed. A held-output phase plan was reviewed (below), built in three sizings and taken back out (failure note INT1 held output: the free plate's common mode), and a middle-node capacitor on the held-plate stack was tried earlier; the present INT1 stays. The INT1 hold bench now gives the leak per clock at states of about 0.39 FS of either sign as a figure at every corner (int1_leak), and int1_leak, int1_step and function_corners stand in the pending list with their figures.
-     - int1_hold (int1_leak): leak of 0.245% a clock at tt, 0.415% at ss_cold and 4.70% at ff_hot; 16.2% at ff 0.36 V 70 C (make crossings). int1_offset (int1_step) and mod_dc (function_corners) in CI: +5.02% FS at -50% FS and -5.00% FS at +50% FS at ff_hot.
+     - Not fixed. A held-output phase plan was reviewed (below), built in three sizings and taken back out (failure note INT1 held output: the free plate's common mode), and a middle-node capacitor on the held-plate stack was tried earlier; the present INT1 stays. The INT1 hold bench now gives the leak per clock at states of about 0.39 FS of either sign as a figure at every corner (int1_leak), and int1_leak, int1_step and function_corners stand in the pending list with their figures. The held-plate switch is now four devices of 0.3 um by 0.15 um, whose short channel leaks 33 times less at ff_hot, and both INT1 benches read x1 before b2e falls (failure note INT1 step too large at ss, 0.44 V, 0 C). ss_cold, whose phase 2 does not settle, and ff_hot still miss.
+     - int1_hold (int1_leak): leak of 0.013% a clock at tt, 0.945% at ss_cold and 0.339% at ff_hot with the present switch (0.237%, 0.457% and 5.02% with the former one, read at the same instant); 16.2% at ff 0.36 V 70 C with the former switch (make crossings). int1_offset (int1_step) and mod_dc (function_corners) in CI: +5.02% FS at -50% FS and -5.00% FS at +50% FS at ff_hot.
    * - 13
      - mod_dc defined its own vin_pct after the value that signoff writes for a row, and ngspice keeps the later definition, so function_corners ran at 0% FS.
      - serious

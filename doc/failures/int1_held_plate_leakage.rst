@@ -15,3 +15,5 @@ Fix
 ---
 
 Not done yet. A narrower switch brings the pole back into the loop, so the fix needs a held-plate switch whose off state sees no voltage, for example a middle node driven to the held plate's potential in phase 1, or a larger C_F with C_S scaled to keep b1. The row int1_step stands in the pending list.
+
+The switch is now four devices of 0.3 um by 0.15 um with the same W/L. The short channel's higher threshold leaks 33 times less at ff_hot, and the loss at ff_hot fell to 0.34% a clock (failure note INT1 step too large at ss, 0.44 V, 0 C).
