@@ -45,7 +45,7 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | INT2 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.050 | 0.266 | 0.320 | mod_startup |
 | Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0009 | 0.420 | 0.0010 | mod_startup |
 | Boosted level, 8 clocks after enable (%) | 5 or less | 0.014 | 0.003 | 0.011 | mod_startup |
-| INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.21 to 0.30 | -0.74 to 0.50 | -0.27 to 0.34 | int1_offset |
+| INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.14 to 0.23 | -0.35 to 0.33 | -0.41 to 0.52 | int1_offset |
 | INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | +0.013 | -15.4 (missed) | -1.36 (missed) | int1_offset |
 | INT1 state lost in a clock at about 0.39 FS (%) | within 0.25 | 0.013 | 0.945 (missed) | 0.339 (missed) | int1_hold |
 | INT1 phase margin (deg) | 45 or more | 46.7 | 47.8 | 45.6 | stability |
@@ -62,11 +62,11 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | fdamp supply current (nA) | | 77.6 | 1.88 | 874 | fdamp |
 | Modulator clock, elapsed time of a single-threaded run, eight runs at once (s) | 8 or less | 8.5 to 8.8 (missed) | 8.7 to 9.1 (missed) | 6.8 to 7.2 | mod_dc and mod_sine, CI |
 
-Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2. The mod_current, mod_sleep, fdamp, clocks and header rows and the 20-sample int1_offset rows were first made on the previous landing's netlist, which differs from this one only by the break ports described below; the CI run of this landing read the same figures for every one of them.
+Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2. The mod_current, mod_sleep, fdamp, clocks and header rows were first made on the previous landing's netlist, which differs from this one only by the break ports described below; the CI run of this landing read the same figures for every one of them.
 
 The stability bench opens each loop at the break ports that INT1, INT2 and every amplifier carry at its cut, which the level above joins into one net, and finds each loop gain by Tian's method in the integrating phase. It first runs the header, phases and boosters on their switch-gate loads, the same circuit as the clocks bench's, and holds each switch gate that is on at its own booster's level at the end of its phase, 1.87, 1.93 and 1.64 VDD at the lowest at tt, ss_cold and ff_hot. Against an ideal 2 VDD the lower gates raise INT2's margin at ff_hot by 2.3 degrees and A3's common-mode margin by 3.1, and move INT1's by less than 0.1.
 
-The INT1 hold bench builds a state of about +0.39 FS in six clocks, holds it for seven, drives it to about -0.39 FS and holds it again, and reads the share of the state lost in a clock from the drift at the two signs, so that a constant offset drift cancels. It gives no figure where the two held states are not of opposite sign and 2% FS or more each, or a reading of x1 lies outside plus or minus VDD. Both INT1 benches read x1 15 us before the clock edge, while b2e is still high, which is the value that INT2 samples, because x1 runs freely once b2 has fallen (failure note INT1 step too large at ss, 0.44 V, 0 C). The INT1 step, state-lost and phase-margin rows were made after the held-plate switch was resized to 0.3 um by 0.15 um and C_S trimmed to 18.13 um, and the stability bench's other rows read the same after them. The modulator rows and the 20-sample int1_offset rows were made before those changes and have not been rerun. The figure lumps the leakage of the held plate and of the summing node with the part of the switches' charge injection that is odd in x1. At ff_hot INT1 loses part of its state in every clock, which the loop turns into the gain error of the DC row. The latch bench now takes its phases from the phases block, so its decision times follow the corner and are shorter than the previous bench's.
+The INT1 hold bench builds a state of about +0.39 FS in six clocks, holds it for seven, drives it to about -0.39 FS and holds it again, and reads the share of the state lost in a clock from the drift at the two signs, so that a constant offset drift cancels. It gives no figure where the two held states are not of opposite sign and 2% FS or more each, or a reading of x1 lies outside plus or minus VDD. The figure lumps the leakage of the held plate and of the summing node with the part of the switches' charge injection that is odd in x1. Both INT1 benches read x1 15 us before the clock edge, while b2e is still high, which is the value that INT2 samples, because x1 runs freely once b2 has fallen (failure note INT1 step too large at ss, 0.44 V, 0 C). The INT1 offset, step, state-lost and phase-margin rows were made after the held-plate switch was resized to 0.3 um by 0.15 um and C_S trimmed to 18.13 um, and the stability bench's other rows read the same after them. The modulator rows were made before those changes and have not been rerun. At ff_hot the former held-plate switch lost 5% of the state in every clock, which the loop turns into the gain error of the DC row. The latch bench now takes its phases from the phases block, so its decision times follow the corner and are shorter than the previous bench's.
 
 CI now runs mod_dc and mod_sine to their ends. In the CI run of this landing, with eight simulations on the 8 cores, the nine 200-clock mod_dc runs took 1,697 to 1,757 s at tt, 1,750 to 1,820 s at ss_cold and 1,363 to 1,439 s at ff_hot, and the 232-clock sine 1,998 s, so a clock costs 8.5 to 9.1 s at tt and ss_cold against the budget of 8 s, which stays in the pending list. With three to five other simulations beside it, a clock took 7.2 s at tt (the sine), 7.5 s at ss_cold and 6.2 s at ff_hot (mod_dc at 0% FS), hand runs with `signoff sim`. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. The whole of that CI run took 3,404 s (57 minutes), and a second CI run on a clean clone of the next commit, which changed only documents and reasons, took 3,987 s (66 minutes), over the aim of 60: signoff started int1_hold at ss_cold, about 20 minutes long, only after the long runs of the first wave. The DC error at plus and minus 50% FS is a gain error: +2.2% at tt and +0.1% at ss_cold, and -10% at ff_hot, where INT1's leak lowers the loop's gain.
 
