@@ -80,4 +80,4 @@ Both benches now read x1 15 us before the clock edge, while b2e is still high, w
 
 The ss, bcs figure read after b2 falls is the one in Crossings and mismatch. With the fix, the offset under mismatch (int1_offset, 20 samples) reads -0.14 to +0.23% FS at tt, -0.35 to +0.33% FS at ss_cold and -0.41 to +0.52% FS at ff_hot, and the step of the same samples spreads from -1.79 to +2.53% at tt, from -18.9 to -7.86% at ss_cold and from -5.50 to +3.78% at ff_hot. The stability bench read 46.5, 46.3 and 46.1 degrees before the change at tt, ss_cold and ff_hot, and was not run at the two crossings, where it stops at ss, 0.44 V, 0 C. With the fix, int1_step reads -5.96% at ff, 0.36 V, 70 C and -0.63% at tt, 0.36 V, 70 C, against -82.7% and -28.0% in Crossings and mismatch. A 2 pF capacitor on each middle node, which holds the middle node at the held plate's voltage through phase 1, brought int1_step at ss, 0.44 V, 0 C to +0.50% in a hand run with C_S trimmed. It loads x1 through the outer device in phase 2, and it lowered INT1's phase margin at ff_hot to 33.0 degrees and stopped the stability bench's first transient at tt, so it was not kept.
 
-ss_cold is not fixed. At the end of its phase 2, with the former switch, x1 is still 7% short of the held state at a state of 40 mV, with -3.3 mV left on the summing nodes. The phase-2 response starts from a summing-node error of about -44 mV, slews for about 150 us and then rings at about 2.4 kHz, losing only about a third of its swing in each half period, which is far less damping than the stability bench's margin of 47.8 degrees at a crossover of 1.7 kHz suggests. With the gain from the held-plate switch removed, nothing offsets this loss any more, so int1_step and int1_leak at ss_cold are worse than before. Its cause is still open.
+ss_cold is not fixed. At the end of its phase 2, x1 is still 7% short of the held state at a state of 40 mV, with -3.3 mV left on the summing nodes, and the new switch leaves this as it was (7.5% and -3.5 mV). The phase-2 response starts from a summing-node error of about -44 mV, slews for about 150 us and then rings at about 2.4 kHz, losing only about a third of its swing in each half period, which is far less damping than the stability bench's margin of 47.8 degrees at a crossover of 1.7 kHz suggests. With the gain from the held-plate switch removed, nothing offsets this loss any more, so int1_step and int1_leak at ss_cold are worse than before. Its cause is still open.
