@@ -3,7 +3,7 @@ Crossings and mismatch
 
 The specification's corners are tt, ss_cold (ss, 0.36 V, 0 C, wcs passives) and ff_hot (ff, 0.44 V, 70 C, bcs passives), and CI holds every row at those three. The runs below cover the other ends of the ranges, outside CI, on the schematic. They were made with `make crossings` and `make mismatch`, whose corners are in the crossings configuration under `sweeps/`: ss at 0.44 V and 0 C, ff at 0.36 V and 70 C, tt at 0.36 V and 70 C and at 0.44 V and 0 C, ss transistors with bcs passives and ff transistors with wcs passives, both at 0.40 V and 27 C, and tt at 0.36 V and 0.44 V and 27 C.
 
-The fdamp and latch runs were made on the netlist before the stability bench's break ports were added, and the clocks, header, stability and mod_startup runs on the netlist after; the break ports join into one net and leave the other benches' figures unchanged at tt. The int1_offset and int1_hold runs were made again on the netlist in which INT1's amplifier reset switches have their middle node on vinv in phase 2 (failure note INT1's floating amplifier inputs in phase 2), with INT2's summing nodes held at vinv in both benches, by `signoff sim sweeps/crossings.toml int1_offset int1_hold --corner CORNER --samples 0`. Each bench ran once at each corner, without mismatch.
+The fdamp and latch runs were made on the netlist before the stability bench's break ports were added, the clocks and mod_startup runs on the netlist after, and the header runs on the power-down revision of this landing; the break ports join into one net and leave the other benches' figures unchanged at tt. The int1_offset, int1_hold and stability runs were made again on the netlist of this landing, with INT1's held-plate switch of four 0.3 um by 0.15 um devices, C_S trimmed to 18.13 um, the amplifier reset switches split with their middle on vinv in phase 2, and both INT1 benches reading x1 before b2e falls with INT2's summing nodes held at vinv (failure notes INT1 step too large at ss, 0.44 V, 0 C and INT1's floating amplifier inputs in phase 2), by `signoff sim sweeps/crossings.toml int1_offset int1_hold stability --corner CORNER --samples 0`. Each bench ran once at each corner, without mismatch.
 
 Crossings
 ---------
@@ -29,20 +29,20 @@ Crossings
      - 36.6
      - fdamp
    * - int1_step (within 1%)
-     - +6.95, missed
-     - -71.2, missed
-     - -26.9, missed
-     - +0.31
-     - +6.35, missed
-     - -9.28, missed
+     - +0.59
+     - -5.95, missed
+     - -0.63
+     - -0.043
+     - +0.61
+     - -0.30
      - int1_offset
    * - int1_leak (within 0.25%)
-     - -0.040
-     - 13.7, missed
-     - 4.89, missed
-     - -0.209
-     - -0.304, missed
-     - 1.75, missed
+     - -0.083
+     - 1.12, missed
+     - 0.134
+     - 0.017
+     - -0.085
+     - 0.068
      - int1_hold
    * - latch_decision (20 us or less)
      - 0.114
@@ -61,28 +61,28 @@ Crossings
      - 0
      - latch
    * - stability_int1 (45 deg or more)
-     - 47.4
-     - 49.2
+     - 47.9
+     - 48.8
      - 47.0
-     - 46.4
-     - 46.5
      - 46.6
+     - 47.4
+     - 46.3
      - stability
    * - stability_int2 (45 deg or more)
      - 90.9
-     - 98.9
-     - 93.6
-     - 92.0
+     - 99.0
+     - 93.7
+     - 92.1
      - 91.1
-     - 95.3
+     - 95.4
      - stability
    * - stability_cm (45 deg or more)
-     - 88.7
-     - 91.3
-     - 86.9
-     - 84.0
+     - 88.8
+     - 91.7
      - 87.2
-     - 84.9
+     - 84.2
+     - 87.2
+     - 85.2
      - stability
    * - startup_int1_cm (10 mV or less)
      - 0.567
@@ -167,9 +167,9 @@ Crossings
 
 What failed, and why:
 
-- INT1's step misses at every crossing but tt at 0.44 V and 0 C, and its leak at the three hot ones and at ss with bcs passives. At the hot crossings this is INT1's loss of state in each clock (design review finding 12), worst at ff, 0.36 V, 70 C, where the hold bench's state reached only 15 to 20% FS because so much of it was lost. At ss with 0.44 V and 0 C and with bcs passives the step is too large, by 6 to 7%, and the state grows in the hold (a leak of -0.30% with bcs passives); the cause is not known yet. int1_step and int1_leak stand in the pending list with these figures.
+- INT1's step and leak miss only at ff, 0.36 V, 70 C, by -5.95% and 1.12%, where the held plate still loses the most state in each phase 1 (design review finding 12). Before the held-plate switch was resized and the benches read x1 before b2e falls, they missed at every crossing but tt at 0.44 V and 0 C: -82.7% and 16.2% at ff, 0.36 V, 70 C, and a step too large by 6 to 7% at ss at 0.44 V and 0 C and with bcs passives. int1_step and int1_leak stand in the pending list with these figures.
 - Before INT2's summing nodes were held at vinv, the hold bench did not finish within 30 minutes at ss and tt at 0.44 V and 0 C and at ss with bcs passives: A3, the amplifier of the bench's INT2 load, rang in its common-mode loop once its output ran toward the rails (failure note A3's common-mode loop rings with its outputs at the rails). The case stands in the pending list as a3-common-mode-ring.
-- The stability bench first stopped at ss, 0.44 V, 0 C in its first transient, that of the phases and boosters, with "timestep too small" on vbp at 0.2 ms. Since the bench takes the phases, boosters and gate loads from the same include as the clocks bench, it runs at that crossing (`signoff sim sweeps/crossings.toml stability --corner ss_hiv_cold`, on the netlist of the INT1 runs above), with booster levels of 1.91 VDD at the end of a phase; the figures in the table's first column are from that run.
+- The stability bench first stopped at ss, 0.44 V, 0 C in its first transient, that of the phases and boosters, with "timestep too small" on vbp at 0.2 ms. Since the bench takes the phases, boosters and gate loads from the same include as the clocks bench, it runs at every crossing, with booster levels of 1.91 VDD at the end of a phase at ss, 0.44 V, 0 C.
 - The header rows are from the power-down revision (8 um switch) and the header bench's present load, a copy of the modulator's active current that follows the corner by itself (failure note Header drop at ff_hot), run with `signoff sim sweeps/crossings.toml header`. That load was matched to mod_current only at tt, ss_cold and ff_hot. It draws 1.50 uA at ff, 0.36 V, 70 C and 1.39 uA at ff with wcs passives, where the drop misses as at ff_hot (header_drop), and the off leakage meets 1.5 nA at every crossing, 1.42 nA at the most. At tt at 0.36 V and 0.44 V and 27 C the drop is 4.75 and 5.51 mV and the off leakage 0.036 and 0.039 nA.
 
 Mismatch
@@ -198,4 +198,4 @@ Mismatch
      - 0.087
      - -3.78, missed; -5.83 to -1.85
 
-The offset is met with a margin of about six sigma at each supply. The step error misses at 0.36 and 0.44 V at tt, and its spread under mismatch is one more sign that INT1's transfer, not its offset, is the open part of the block.
+These runs were made on the netlist before INT1's held-plate switch was resized and the INT1 benches' read instant moved, and were not made again for this landing; CI's 20 samples at each corner are on the present netlist. The offset is met with a margin of about six sigma at each supply. The step error misses at 0.36 and 0.44 V at tt, and its spread under mismatch is one more sign that INT1's transfer, not its offset, is the open part of the block.

@@ -46,11 +46,11 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0017 | 0.406 | 0.0126 | mod_startup |
 | Boosted level, 8 clocks after enable (%) | 5 or less | 0.0070 | 0.00066 | 0.0051 | mod_startup |
 | INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.14 to 0.23 | -0.35 to 0.33 | -0.41 to 0.52 | int1_offset |
-| INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | +0.013 | -15.4 (missed) | -1.36 (missed) | int1_offset |
-| INT1 state lost in a clock at about 0.39 FS (%) | within 0.25 | 0.013 | 0.945 (missed) | 0.339 (missed) | int1_hold |
-| INT1 phase margin (deg) | 45 or more | 46.7 | 47.8 | 45.6 | stability |
-| INT2 phase margin (deg) | 45 or more | 92.3 | 90.8 | 99.2 | stability |
-| Common-mode loop phase margin, worst amplifier (deg) | 45 or more | 85.2 | 91.6 | 83.6 | stability |
+| INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | +0.010 | -16.0 (missed) | -1.36 (missed) | int1_offset |
+| INT1 state lost in a clock at about 0.39 FS (%) | within 0.25 | 0.013 | 0.948 (missed) | 0.339 (missed) | int1_hold |
+| INT1 phase margin (deg) | 45 or more | 46.7 | 47.8 | 45.5 | stability |
+| INT2 phase margin (deg) | 45 or more | 92.3 | 90.8 | 99.4 | stability |
+| Common-mode loop phase margin, worst amplifier (deg) | 45 or more | 85.4 | 91.7 | 83.9 | stability |
 | Non-overlap dead time (% of a half period) | 5 or less | 0.15 | 1.52 | 0.042 | clocks |
 | Non-overlap gap over the slowest boosted edge | 3 or more | 6.51 | 7.80 | 5.34 | clocks |
 | Boosted level at the start of a phase (VDD) | 1.8 or more | 1.92 | 1.94 | 1.90 | clocks |
