@@ -112,7 +112,7 @@ The first whole modulator was read against its netlists and waveforms, and its s
    * - 12
      - INT1 loses a share of its state every clock. x1 returns to A2's trip point in each phase 1, so the whole state sits across the held-plate switch and is rebuilt on x1 in each phase 2.
      - serious
-     - Not fixed. A held-output phase plan was reviewed (below), built in three sizings and taken back out (failure note INT1 held output: the free plate's common mode), and a middle-node capacitor on the held-plate stack was tried earlier; the present INT1 stays. A second, smaller loss was found and fixed: in phase 2 the off reset switches of A2's and A1's floating inputs leaked in proportion to the state, which A1 made up for by ramping its output. Each reset switch is now two devices whose middle goes to vinv in phase 2, within the present phase plan and levels (failure note INT1's floating amplifier inputs in phase 2). The held plate's loss in phase 1 remains. The INT1 hold bench now gives the leak per clock at states of about 0.39 FS of either sign as a figure at every corner (int1_leak), and int1_leak, int1_step and function_corners stand in the pending list with their figures. The held-plate switch is now four devices of 0.3 um by 0.15 um, whose short channel leaks 33 times less at ff_hot, and both INT1 benches read x1 before b2e falls (failure note INT1 step too large at ss, 0.44 V, 0 C). ss_cold, whose phase 2 does not settle, and ff_hot still miss.
+     - Fixed at tt and the hot corners within the present phase plan and levels; ss_cold and ff_hot still miss the block rows. The held-plate switch is four devices of 0.3 um by 0.15 um, whose short channel leaks 33 times less at ff_hot than the former 2 um by 1 um stack and puts 44 times less channel charge on the held plate, C_S is trimmed to 1/8 of C_F with the kit's edge capacitance, and both INT1 benches read x1 before b2e falls, where INT2 samples it (failure note INT1 step too large at ss, 0.44 V, 0 C). Each amplifier reset switch is two devices whose middle goes to vinv in phase 2, since a single off switch from x1 leaked into A2's floating input in proportion to the state (failure note INT1's floating amplifier inputs in phase 2). Before these, a held-output phase plan was reviewed (below), built in three sizings and taken back out (failure note INT1 held output: the free plate's common mode), and capacitors on the held-plate stack's middle node were tried and not kept. At ss_cold INT1 still rebuilds the whole state on x1 in each phase 2 and has not settled when INT2 samples it, which a phase plan that keeps x1's state through phase 1 would remove; int1_step and int1_leak stand in the pending list with their figures.
      - int1_hold (int1_leak), `signoff sim` on the netlist of this landing: 0.013% a clock at tt, 0.948% at ss_cold and 0.339% at ff_hot, against 0.237%, 0.457% and 5.02% with the former 2 um by 1 um held-plate switch read at the same instant; the crossings are in Crossings and mismatch. Hand runs of the int1_offset deck before the switch was resized: splitting the reset switches cut the phase 2 loss from 1.24% to 0.04% of the state at ff_hot and from 18.5% to 0.31% at ff 0.36 V 70 C. mod_dc (function_corners) in CI: +0.38% FS at -50% FS and -0.41% FS at +50% FS at ff_hot, against +5.02% and -5.00% with the former held-plate switch, and +1.45% and -1.46% at ss_cold, all met.
    * - 13
      - mod_dc defined its own vin_pct after the value that signoff writes for a row, and ngspice keeps the later definition, so function_corners ran at 0% FS.
@@ -132,7 +132,7 @@ The first whole modulator was read against its netlists and waveforms, and its s
    * - 16
      - Power-down current at ff_hot, 19.8 nA against 3 nA.
      - serious
-     - The header switch is 8 um, every nMOS path that is off in sleep is two l = 0.13 um devices in series, and INT1's input switches are nMOS of l = 0.13 um (failure notes Powered-down current at ff_hot and INT1 step with short dac switches). A MIM capacitor from qb to vdda presets the latch at power-up, so the modulator starts through the slower header turn-on at every corner (failure note Power-down revision that stopped the start-up run at ss_cold). The header then drops 18.2 mV at ff_hot against the project's 10 mV, and INT1's step at ff_hot loses about 10.6 points more at that vdda, so header_drop stands in the pending list (failure note Header drop at ff_hot).
+     - The header switch is 8 um, every nMOS path that is off in sleep is two l = 0.13 um devices in series, and INT1's input switches are nMOS of l = 0.13 um (failure notes Powered-down current at ff_hot and INT1 step with short dac switches). A MIM capacitor from qb to vdda presets the latch at power-up, so the modulator starts through the slower header turn-on at every corner (failure note Power-down revision that stopped the start-up run at ss_cold). The header then drops 18.2 mV at ff_hot against the project's 10 mV, so header_drop stands in the pending list; INT1's step at ff_hot reads -1.87% at that vdda against -1.36% at 0.44 V, and the modulator's rows at ff_hot, run through the header, are met (failure note Header drop at ff_hot).
      - mod_sleep: 2.64 nA at ff_hot, 0.081 nA at tt and 0.0051 nA at ss_cold; header: off 1.45 nA at ff_hot, drop 18.2 mV at ff_hot; mod_startup meets its four rows at every corner
    * - 17
      - The comparator's output floated between phases, and the latch bench picked its phase timing from the supply.

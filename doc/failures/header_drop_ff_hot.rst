@@ -82,7 +82,7 @@ The drop at ff_hot may grow where every block is shown working at the resulting 
 
 The int1_offset bench ties vdda to vdd. A hand copy of it that holds vdda 18 mV under vdd at 0.44 V, so that the inputs, the dac and the pass-gate drives stay at 0.44 V, read -38.3% for the step at ff_hot.
 
-The clocks, latch and the other figures hold at 0.422 V, but INT1, whose step already misses at ff_hot by its loss of state in each clock (int1_leak), loses about 10.6 points more. The drop therefore is not shown harmless, and header_drop stands in the pending list.
+The clocks, latch and the other figures hold at 0.422 V, but INT1, whose step already missed at ff_hot by its loss of state in each clock (int1_leak), lost about 10.6 points more. After INT1's held-plate switch was resized (failure note INT1 step too large at ss, 0.44 V, 0 C), int1_offset at ff_hot reads a step of -1.36% at 0.44 V and -1.87% at 0.422 V (`signoff sim signoff/subvolt.toml int1_offset --corner ff_hot --at vdd=0.422 --samples 0`), and the whole modulator, whose runs go through the header, meets its DC error (+0.38% FS at -50% FS, -0.41% FS at +50% FS) and its offset (0.000% FS) at ff_hot in CI. The drop stays above the project's own 10 mV, so header_drop stands in the pending list.
 
 Fix
 ---
