@@ -68,7 +68,7 @@ The stability bench opens each loop at the break ports that INT1, INT2 and every
 
 The INT1 hold bench builds a state of about +0.39 FS in six clocks, holds it for seven, drives it to about -0.39 FS and holds it again, and reads the share of the state lost in a clock from the drift at the two signs, so that a constant offset drift cancels. It gives no figure where the two held states are not of opposite sign and 2% FS or more each, or a reading of x1 lies outside plus or minus VDD. The figure lumps the leakage of the held plate and of the summing node with the part of the switches' charge injection that is odd in x1. Both INT1 benches read x1 15 us before the clock edge, while b2e is still high, which is the value that INT2 samples, because x1 runs freely once b2 has fallen (failure note INT1 step too large at ss, 0.44 V, 0 C). They load x1 with INT2's input and hold INT2's summing nodes and A3's inputs at vinv, so that A3 integrates nothing and stays off its rails. INT1's held-plate switch is four devices of 0.3 um by 0.15 um, whose short channel leaks far less at ff_hot than the former 2 um by 1 um stack, which lost 5% of the state in every clock there and turned it into the gain error of the DC row; C_S is trimmed to 1/8 of C_F with the kit's edge capacitance; and the amplifier reset switches are two devices whose middle goes to vinv in phase 2 (failure note INT1's floating amplifier inputs in phase 2). The latch bench now takes its phases from the phases block, so its decision times follow the corner and are shorter than the previous bench's.
 
-CI runs mod_dc and mod_sine to their ends. In the CI run of this landing, with eight simulations on the 8 cores, the nine 200-clock mod_dc runs took 1,672 to 1,765 s at tt, 1,843 to 1,850 s at ss_cold and 1,352 to 1,469 s at ff_hot, and the 232-clock sine 1,973 s, so a clock costs 8.4 to 9.2 s at tt and ss_cold against the budget of 8 s, which stays in the pending list. Over the first 40 clocks of mod_dc at 0% FS, run by hand with about four other simulations beside them on the netlist with the split reset switches (before the held-plate switch and the power-down revision), a clock took 7.3 s at tt, 7.9 s at ss_cold and 6.5 s at ff_hot. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. The whole of the CI run took 3,040 s (51 minutes); the INT1 hold bench, which took 20 to 35 minutes at ss_cold while A3 rang at its rails, now takes under 2 minutes. The DC error at plus and minus 50% FS is a gain error of about -0.5% at tt, -2.9% at ss_cold, where INT1 has not settled its rebuild of x1 when INT2 samples it, and -0.8% at ff_hot.
+CI runs mod_dc and mod_sine to their ends. In the CI run of this landing, with eight simulations on the 8 cores, the nine 200-clock mod_dc runs took 1,672 to 1,765 s at tt, 1,843 to 1,850 s at ss_cold and 1,352 to 1,469 s at ff_hot, and the 232-clock sine 1,973 s, so a clock costs 8.4 to 9.2 s at tt and ss_cold against the budget of 8 s, which stays in the pending list. Over the first 40 clocks of mod_dc at 0% FS, run by hand with about four other simulations beside them on the netlist with the split reset switches (before the held-plate switch and the power-down revision), a clock took 7.3 s at tt, 7.9 s at ss_cold and 6.5 s at ff_hot. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. The whole of the CI run took 3,040 s (51 minutes), and a second one on a clean clone of the next commit, which changed only the pending list and documents, read the same figures in 3,292 s (55 minutes) with one hand simulation beside it; the INT1 hold bench, which took 20 to 35 minutes at ss_cold while A3 rang at its rails, now takes under 2 minutes. The DC error at plus and minus 50% FS is a gain error of about -0.5% at tt, -2.9% at ss_cold, where INT1 has not settled its rebuild of x1 when INT2 samples it, and -0.8% at ff_hot.
 
 The crossings of the supply and temperature ranges, passives against transistors, and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`), and their results, failures too, are in Crossings and mismatch under `doc/`.
 
