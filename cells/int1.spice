@@ -17,10 +17,12 @@ xmdn csn b2 dacn vss sg13_lv_nmos w=0.5u l=0.5u
 xpdn csn g2n dacn vdd sg13_lv_pmos w=1u l=0.5u
 
 * sampling capacitors, 0.5 pF, bottom plate on the driven side
-* 18.13 um, not 18.16: the kit's edge capacitance raises the small plate's share, and 18.16 um
-* gave c_s/c_f 0.36% above 1/8
-xcsp sp csp cap_cmim w=18.13u l=18.13u
-xcsn sn csn cap_cmim w=18.13u l=18.13u
+* every capacitor is a number of one unit, 12.8 um square (0.248 pF), in one common-centroid
+* array, so c_s/c_f is 2/16 with the edge capacitance included
+xcsp1 sp csp cap_cmim w=12.8u l=12.8u
+xcsp2 sp csp cap_cmim w=12.8u l=12.8u
+xcsn1 sn csn cap_cmim w=12.8u l=12.8u
+xcsn2 sn csn cap_cmim w=12.8u l=12.8u
 
 * summing node reset, early phase 1
 * l = 1u keeps the off leakage near 1 pA at ff_hot, with the gate vdd/2 below the source
@@ -28,8 +30,38 @@ xmrp sp b1e vinv vss sg13_lv_nmos w=0.3u l=1u
 xmrn sn b1e vinv vss sg13_lv_nmos w=0.3u l=1u
 
 * feedback capacitors, 4 pF
-xcfp sp cfp cap_cmim w=51.37u l=51.37u
-xcfn sn cfn cap_cmim w=51.37u l=51.37u
+xcfp1 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp2 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp3 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp4 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp5 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp6 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp7 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp8 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp9 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp10 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp11 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp12 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp13 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp14 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp15 sp cfp cap_cmim w=12.8u l=12.8u
+xcfp16 sp cfp cap_cmim w=12.8u l=12.8u
+xcfn1 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn2 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn3 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn4 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn5 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn6 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn7 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn8 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn9 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn10 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn11 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn12 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn13 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn14 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn15 sn cfn cap_cmim w=12.8u l=12.8u
+xcfn16 sn cfn cap_cmim w=12.8u l=12.8u
 
 * held plate switch, phase 2
 * two in series because the held plate follows x1 and leaks about 9 times more at full swing
@@ -42,13 +74,20 @@ xmfn1 cfn b2 cfnm vss sg13_lv_nmos w=0.3u l=0.15u
 xmfn2 cfnm b2 x1n vss sg13_lv_nmos w=0.3u l=0.15u
 
 * offset storage to a1, 1 pF
-xchp h1p sp cap_cmim w=25.68u l=25.68u
-xchn h1n sn cap_cmim w=25.68u l=25.68u
+xchp1 h1p sp cap_cmim w=12.8u l=12.8u
+xchp2 h1p sp cap_cmim w=12.8u l=12.8u
+xchp3 h1p sp cap_cmim w=12.8u l=12.8u
+xchp4 h1p sp cap_cmim w=12.8u l=12.8u
+xchn1 h1n sn cap_cmim w=12.8u l=12.8u
+xchn2 h1n sn cap_cmim w=12.8u l=12.8u
+xchn3 h1n sn cap_cmim w=12.8u l=12.8u
+xchn4 h1n sn cap_cmim w=12.8u l=12.8u
 
 * a1, shorted input to output in early phase 1
 * inputs on h1p_b and h1n_b, ports that the top cell joins to h1p and h1n, and the common-mode
 * pairs of a1 and a2 joined there too; the stability bench opens each loop at its pair
-xa1 h1p_b h1n_b o1p o1n a1cm a1cm_b vdda vss vbp fdamp
+* the core of fdamp, without its estimated wire: the drawn cell's wire comes from extraction
+xa1 h1p_b h1n_b o1p o1n a1c a1cm a1cm_b vdda vss vbp fdamp_core
 * two in series, their middle on vinv in phase 2: the floating input then sees vinv, not a1's output
 xms1p h1p b1e m1p vss sg13_lv_nmos w=0.3u l=1u
 xms1pb m1p b1e o1p vss sg13_lv_nmos w=0.3u l=1u
@@ -59,12 +98,18 @@ xms1nm m1n b2 vinv vss sg13_lv_nmos w=0.3u l=1u
 
 * coupling to a2, 1 pF, crossed once so the pair inverts
 * top plate on a1's output, whose capacitance sets the second pole
-xctp o1p t2n cap_cmim w=25.68u l=25.68u
-xctn o1n t2p cap_cmim w=25.68u l=25.68u
+xctp1 o1p t2n cap_cmim w=12.8u l=12.8u
+xctp2 o1p t2n cap_cmim w=12.8u l=12.8u
+xctp3 o1p t2n cap_cmim w=12.8u l=12.8u
+xctp4 o1p t2n cap_cmim w=12.8u l=12.8u
+xctn1 o1n t2p cap_cmim w=12.8u l=12.8u
+xctn2 o1n t2p cap_cmim w=12.8u l=12.8u
+xctn3 o1n t2p cap_cmim w=12.8u l=12.8u
+xctn4 o1n t2p cap_cmim w=12.8u l=12.8u
 
 * a2, twice a1, shorted input to output in early phase 1
 * twice a1's transconductance puts the second pole on x1 above the loop's crossover
-xa2 t2p t2n x1p x1n a2cm a2cm_b vdda vss vbp fdamp units=2
+xa2 t2p t2n x1p x1n a2c a2cm a2cm_b vdda vss vbp fdamp_core units=2
 * two in series, their middle on vinv in phase 2: a single off switch from x1 leaked in proportion
 * to the state into a2's floating input, and a1 ramped to make up for it (1.2% of the state a
 * clock at ff_hot, 18% at ff 0.36 v 70 c)
@@ -77,27 +122,22 @@ xms2nm m2n b2 vinv vss sg13_lv_nmos w=0.3u l=1u
 
 * miller capacitors from x1 back to a1's output, around c_t and a2
 * a2's input floats behind c_t, so no capacitor goes across a2 itself; a1's output is a driven node
-* 1.7 pf each gives about 46 degrees of margin at every corner
-xccp o1p x1n cap_cmim w=33.6u l=33.6u
-xccn o1n x1p cap_cmim w=33.6u l=33.6u
-
-* estimated bottom plates and wiring
-cbsp csp vss 7.5f
-cbsn csn vss 7.5f
-cbfp cfp vss 60f
-cbfn cfn vss 60f
-cbhp sp vss 15f
-cbhn sn vss 15f
-cbtp t2n vss 15f
-cbtn t2p vss 15f
-cwsp sp vss 4f
-cwsn sn vss 4f
-cwgp h1p vss 2f
-cwgn h1n vss 2f
-cwop o1p vss 2f
-cwon o1n vss 2f
-cwxp x1p vss 4f
-cwxn x1n vss 4f
-cbcp x1n vss 26f
-cbcn x1p vss 26f
+* eight units, 1.98 pf each: 47.6 degrees at ff_hot on the schematic, against 45.5 with 1.7 pf,
+* which leaves room for the layout's load on x1
+xccp1 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp2 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp3 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp4 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp5 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp6 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp7 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp8 o1p x1n cap_cmim w=12.8u l=12.8u
+xccn1 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn2 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn3 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn4 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn5 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn6 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn7 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn8 o1n x1p cap_cmim w=12.8u l=12.8u
 .ends int1
