@@ -55,6 +55,13 @@ li1p h1pm h1p 1e12
 li1n h1nm h1n 1e12
 ri1p h1pm h1p 1m
 ri1n h1nm h1n 1m
+* a1's inputs held at their closed-loop level while int1's loop is open: a pseudo-transient
+* operating point cannot settle a1's floating gates behind the inductor alone (ss_cold stopped
+* there once int1's capacitors became units); the source also grounds the break for ac
+vh1p h1pfix 0 0
+vh1n h1nfix 0 0
+rh1p h1pfix h1pm 1e15
+rh1n h1nfix h1nm 1e15
 
 * common-mode loops, the drive gates from the second common-mode inversion
 vc1 a1cmb a1cm dc 0 ac 0
@@ -75,6 +82,17 @@ ii2n 0 s2n dc 0 ac 0 180
 * rail; an inductor across each c_f sets the zero-state point and is an open circuit above 1 hz
 lh2p x2p s2p 1e12
 lh2n x2n s2n 1e12
+
+* int1's inputs float in phase 2, so its operating point is one of many and followed the
+* previous analysis (a transient run from zero left a1 and a2 off their trip points and read
+* 29 degrees at ss_cold); a large resistor beside each reset switch sets the point where the
+* resets leave it, with corners below 20 hz, under the 100 hz where the margin is read
+rdcsp xint1.sp vinv 1e10
+rdcsn xint1.sn vinv 1e10
+rdch1p h1p xint1.o1p 1e10
+rdch1n h1n xint1.o1n 1e10
+rdct2p xint1.t2p x1p 1e10
+rdct2n xint1.t2n x1n 1e10
 
 * start the amplifier nodes near the inverter trip point; newton fails from zero on the floating nodes
 .nodeset v(vinv)={0.42*vdd} v(x1p)={0.42*vdd} v(x1n)={0.42*vdd} v(s2p)={0.42*vdd} v(s2n)={0.42*vdd}
@@ -104,8 +122,10 @@ set failed = 0
 
 * boosted levels, each at the end of its phase in the third clock, as the clocks bench reads them
 * the integrators sit unpowered meanwhile, and the boosters' supply is cut once they are read
+* start from zero with uic: the operating point of the unpowered integrators, all floating, let
+* the run stop at 0.2 ms at ss_cold with newton lost on vbp
 alter vsup dc = 0
-tran 20n 3.5m 0 100n
+tran 20n 3.5m 0 100n uic
 meas tran vs find v(vck) at=1u
 let th = vs/2
 let t1 = 2.9414e-3
@@ -149,6 +169,10 @@ alter vp2 dc = $vsupply
 alter vp2n dc = 0
 op
 echo "operating point in phase 2"
+let h1p_dc = v(h1p)
+let h1n_dc = v(h1n)
+set h1p_dc = "$&h1p_dc"
+set h1n_dc = "$&h1n_dc"
 set nodes = ( x1p x1n xint1.sp xint1.sn h1p h1n xint1.o1p xint1.o1n xint1.t2p xint1.t2n a1cm a2cm x2p x2n )
 .include benches/levels.inc
 
@@ -162,6 +186,10 @@ set vdrive = "v(h1pm) - v(h1nm)"
 * phase 2 with int1's loop open for ac
 alter ri1p = 1e15
 alter ri1n = 1e15
+alter vh1p dc = $h1p_dc
+alter vh1n dc = $h1n_dc
+alter rh1p = 1m
+alter rh1n = 1m
 op
 echo "operating point in phase 2 with int1's loop open"
 .include benches/levels.inc
@@ -181,6 +209,8 @@ set vdrive = "v(a2cm)"
 .include benches/tian.inc
 alter ri1p = 1m
 alter ri1n = 1m
+alter rh1p = 1e15
+alter rh1n = 1e15
 
 * phase 1, int2 integrating: b1 and b1e at their boosted levels, the phase-1 pass gates on
 alter vb1 dc = $b1end

@@ -122,8 +122,8 @@ xms2nm m2n b2 vinv vss sg13_lv_nmos w=0.3u l=1u
 
 * miller capacitors from x1 back to a1's output, around c_t and a2
 * a2's input floats behind c_t, so no capacitor goes across a2 itself; a1's output is a driven node
-* eight units, 1.98 pf each: 47.6 degrees at ff_hot on the schematic, against 45.5 with 1.7 pf,
-* which leaves room for the layout's load on x1
+* ten units, 2.48 pf each, up from 1.7 pf: the drawn cell's wiring on a2's nodes took 4 to 5
+* degrees of margin, and ten units fill the array's last four places
 xccp1 o1p x1n cap_cmim w=12.8u l=12.8u
 xccp2 o1p x1n cap_cmim w=12.8u l=12.8u
 xccp3 o1p x1n cap_cmim w=12.8u l=12.8u
@@ -132,6 +132,8 @@ xccp5 o1p x1n cap_cmim w=12.8u l=12.8u
 xccp6 o1p x1n cap_cmim w=12.8u l=12.8u
 xccp7 o1p x1n cap_cmim w=12.8u l=12.8u
 xccp8 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp9 o1p x1n cap_cmim w=12.8u l=12.8u
+xccp10 o1p x1n cap_cmim w=12.8u l=12.8u
 xccn1 o1n x1p cap_cmim w=12.8u l=12.8u
 xccn2 o1n x1p cap_cmim w=12.8u l=12.8u
 xccn3 o1n x1p cap_cmim w=12.8u l=12.8u
@@ -140,4 +142,6 @@ xccn5 o1n x1p cap_cmim w=12.8u l=12.8u
 xccn6 o1n x1p cap_cmim w=12.8u l=12.8u
 xccn7 o1n x1p cap_cmim w=12.8u l=12.8u
 xccn8 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn9 o1n x1p cap_cmim w=12.8u l=12.8u
+xccn10 o1n x1p cap_cmim w=12.8u l=12.8u
 .ends int1

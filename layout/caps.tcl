@@ -31,7 +31,7 @@ proc caps_cell {name} {
         D {vss vss vss vss}
     }
     # quadrant rows from the array's centre outward, columns from the left edge in
-    set quad {{T C D F F S} {C C F F H F} {C T H F F F}}
+    set quad {{T C C F F S} {C C F F H F} {C T H F F F}}
     # channel order: t2 never beside the opposite side's x1, which feeds a2 back positively
     set order {t2n o1p x1n x1p o1n t2p h1n h1p csp csn cfp cfn sp sn}
     set a2 {t2n o1p x1n x1p o1n t2p}

@@ -132,8 +132,8 @@ proc draw_bank {side x0 y pitch} {
 }
 
 # channel: one metal3 track a net, packed into rows by left edge; the summing nodes, the held
-# plates and a2's inputs take the top rows, each between vss shields, next to the array, since
-# a2's inputs float behind c_t and any coupling from x1 there closes a second loop
+# plates, a1's and a2's inputs take the top rows, each between vss shields, next to the array.
+# x1 next to h1 or t2 closes a loop around c_f: 2 fF from x1p to h1n raised the step 1% at tt
 proc plan_rows {sensitive} {
     global spans
     set spans {}
@@ -276,7 +276,7 @@ foreach {net pin} {t2p inp t2n inn x1p outp x1n outn a2cm cmb a2cm_b cmb_b} {
 
 # supply rails of the amplifiers reach their pins past the outer ends
 set ea [expr {-($wa1 + $wa2 + $gap) / 2.0}]
-foreach {cell xo e} [list fdamp1 $xa1 [expr {$ea - 0.0}] fdamp2 $xa2 [expr {-$ea}]] {
+foreach {cell e} [list fdamp1 $ea fdamp2 [expr {-$ea}]] {
     set s [expr {$e < 0 ? -1 : 1}]
     foreach {net d} {vdda 1.3 vbp 0.6} {
         lassign $::pins($cell,$net) layer x1 y1 x2 y2
@@ -301,19 +301,19 @@ set xl [expr {$wp1 - 1.0}]
 set xr [expr {$wn2 + 1.0}]
 rect metal1 $xl 0.1 $xr 0.5
 
-# array centred above the channel; its pins are planned at their x first
+# array centred above the channel; rows follow from the pins' x alone, so the array's stubs are
+# planned at height 0 and laid again once the channel's height is known
 set ych [expr {max($ybank + 2.0, $ya + $a1y2 - $a1y1, $ya + $a2y2 - $a2y1) + 1.5}]
 set xcap [expr {-($cx1 + $cx2) / 2.0}]
 set nets_caps {sp sn csp csn cfp cfn h1p h1n o1p o1n t2p t2n x1p x1n vss}
 set strip $stubs
 foreach net $nets_caps { cellpin int1caps $net $xcap 0 $net }
-set rows [plan_rows {{sp sn} {cfp cfn} t2p t2n}]
+set rows [plan_rows {{sp sn} {cfp cfn} {h1p h1n} t2p t2n}]
 set tpitch 0.8
 set ycap [expr {$ych + [llength $rows] * $tpitch + 2.0 - $cy1}]
 set stubs $strip
 place int1caps $xcap $ycap
 foreach net $nets_caps { cellpin int1caps $net $xcap $ycap $net }
-set rows [plan_rows {{sp sn} {cfp cfn} t2p t2n}]
 draw_channel $rows $ych $tpitch $xl $xr
 
 foreach x [list $xl $xr] {
