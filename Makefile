@@ -44,11 +44,11 @@ layout-png: build/layout/int1.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-run:
+run: build/extracted/int1_merged.spice
 	@start=$$(date +%s); signoff sim signoff/subvolt.toml main_dc --corner tt --at vin_pct=0; status=$$?; \
 	echo "run: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff:
+signoff: build/extracted/int1_merged.spice
 	signoff run signoff/subvolt.toml
 
 # each block's shortest bench once at every crossing, mismatch left to the mismatch target;
@@ -57,14 +57,14 @@ CROSSINGS = ss_hiv_cold ff_lowv_hot tt_lowv_hot tt_hiv_cold ss_bcs ff_wcs
 CROSSING_BENCHES = fdamp clocks header latch int1_offset int1_hold stability mod_startup
 
 # a missed row or a failed run at one corner does not stop the others; make fails at the end
-crossings:
+crossings: build/extracted/int1_merged.spice
 	status=0; for corner in $(CROSSINGS); do \
 	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
 	done; exit $$status
 
 # int1_offset over 60 fixed-seed mismatch samples at the supply ends and 0.4 V, at typical, three times
 # the 20 that ci runs at each corner
-mismatch:
+mismatch: build/extracted/int1_merged.spice
 	status=0; for corner in tt_lowv tt tt_hiv; do \
 	  signoff sim sweeps/crossings.toml int1_offset --corner $$corner --samples 60 --seed 1 --out build/mismatch/$$corner || status=1; \
 	done; exit $$status

@@ -3,7 +3,7 @@ Subvolt Logger
 
 Subvolt Logger is a hard-macro, second-order delta-sigma ADC on IHP SG13G2 for a wearable patch chip fed by a biofuel cell. It runs straight from a 0.36 to 0.44 V rail between 0 and 70 C, is clocked at 1.024 kHz with an oversampling ratio of 64, and aims at 58 dB SNDR in an 8 Hz band on a few hundred nA. The loop is a fully differential, discrete-time CIFB loop with a single-bit quantizer whose reference is the supply. Its first integrator is a two-stage switched-capacitor integrator with correlated double sampling, which lifts the low gain of inverter amplifiers and cancels their offsets.
 
-Every circuit is hand-written SPICE on the kit's sg13_lv transistors and cap_cmim capacitors, one block a file under `cells/`. The benches under `benches/` are plain ngspice decks, and the measurements under `subvolt/` are Python.
+Every circuit is hand-written SPICE on the kit's sg13_lv transistors and cap_cmim capacitors, one block a file under `cells/`. The first integrator is also drawn, by a Magic script under `layout/` from the kit's device generators, and every bench simulates its extracted netlist. The benches under `benches/` are plain ngspice decks, and the measurements under `subvolt/` are Python.
 
 Block diagram
 -------------
@@ -18,8 +18,8 @@ Block diagram
 
 | Cell | Function |
 |---|---|
-| fdamp | Nine-inverter fully differential amplifier with its common-mode loop, pMOS bodies on vbp |
-| int1 | Two-stage CDS integrator, b1 = C_S/C_F = 1/8 |
+| fdamp | Nine-inverter fully differential amplifier with its common-mode loop, pMOS bodies on vbp; fdamp_core is its devices alone, which the drawn INT1 uses |
+| int1 | Two-stage CDS integrator, b1 = C_S/C_F = 2/16 units, drawn (INT1 layout under `doc/`) |
 | int2 | Parasitic-insensitive integrator, c1 = 0.49, a2 = 1/8 |
 | latch | Clocked-inverter comparator |
 | dac | Inverter buffer on the unswitched vdd, drives dacp, dacn and bs |
@@ -75,26 +75,26 @@ The crossings of the supply and temperature ranges, passives against transistors
 Tools
 -----
 
-The project needs ngspice 45 with the kit's compiled PSP models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. `signoff run signoff/subvolt.toml` runs every bench at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with the kit's compiled PSP models, the IHP SG13G2 kit under `$PDK_ROOT`, Magic and netgen for the layout and its extraction, KLayout for the kit's DRC deck and the layout picture, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. `signoff run signoff/subvolt.toml` runs every bench at every corner and prints a verdict as its last line, and `signoff run signoff/int1.toml` checks the drawn INT1 alone. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Use
 ---
 
-On a fresh machine, these commands set up the Python environment and run the tests:
+On a fresh machine, these commands set up the Python environment, draw INT1 and extract it, and run the tests:
 
 ```
-make setup test
+make setup layout extract test
 ```
 
-This one sets up and runs the main job, the modulator at tt on a DC input of 0% FS for 200 clocks, and prints the sinc3 word and the time it took. It takes about 25 minutes on a machine with spare cores (7.2 s a clock at tt in this landing's sine run):
+This one sets up and runs the main job, the modulator at tt on a DC input of 0% FS for 200 clocks, and prints the sinc3 word and the time it took:
 
 ```
 make setup run
 ```
 
-CI (`.ci/run`) installs what it needs, runs `make setup test`, then `signoff run` on each configuration in `signoff/`, prints the pending list and its total time. The two CI runs of this landing took 3,404 and 3,987 s on clean clones and ended SIGNOFF OPEN, every failing row standing in the pending list.
+CI (`.ci/run`) installs what it needs, runs `make setup layout extract test`, then `signoff run` on each configuration in `signoff/`, prints the pending list, and prints its cores, its total time and the CPU seconds of the processes that it started.
 
 Documents
 ---------
 
-The design review and its table of findings are under `doc/`, and each design failure met so far has a short note there, with its cause and fix.
+The design review and its table of findings are under `doc/`, with INT1 layout, which describes the drawn cell and its extracted capacitances, and each design failure met so far has a short note there, with its cause and fix.
