@@ -55,13 +55,6 @@ li1p h1pm h1p 1e12
 li1n h1nm h1n 1e12
 ri1p h1pm h1p 1m
 ri1n h1nm h1n 1m
-* a1's inputs held at their closed-loop level while int1's loop is open: a pseudo-transient
-* operating point cannot settle a1's floating gates behind the inductor alone (ss_cold stopped
-* there once int1's capacitors became units); the source also grounds the break for ac
-vh1p h1pfix 0 0
-vh1n h1nfix 0 0
-rh1p h1pfix h1pm 1e15
-rh1n h1nfix h1nm 1e15
 
 * common-mode loops, the drive gates from the second common-mode inversion
 vc1 a1cmb a1cm dc 0 ac 0
@@ -169,10 +162,6 @@ alter vp2 dc = $vsupply
 alter vp2n dc = 0
 op
 echo "operating point in phase 2"
-let h1p_dc = v(h1p)
-let h1n_dc = v(h1n)
-set h1p_dc = "$&h1p_dc"
-set h1n_dc = "$&h1n_dc"
 set nodes = ( x1p x1n xint1.sp xint1.sn h1p h1n xint1.o1p xint1.o1n xint1.t2p xint1.t2n a1cm a2cm x2p x2n )
 .include benches/levels.inc
 
@@ -186,10 +175,6 @@ set vdrive = "v(h1pm) - v(h1nm)"
 * phase 2 with int1's loop open for ac
 alter ri1p = 1e15
 alter ri1n = 1e15
-alter vh1p dc = $h1p_dc
-alter vh1n dc = $h1n_dc
-alter rh1p = 1m
-alter rh1n = 1m
 op
 echo "operating point in phase 2 with int1's loop open"
 .include benches/levels.inc
@@ -209,8 +194,6 @@ set vdrive = "v(a2cm)"
 .include benches/tian.inc
 alter ri1p = 1m
 alter ri1n = 1m
-alter rh1p = 1e15
-alter rh1n = 1e15
 
 * phase 1, int2 integrating: b1 and b1e at their boosted levels, the phase-1 pass gates on
 alter vb1 dc = $b1end

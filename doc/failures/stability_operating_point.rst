@@ -14,4 +14,6 @@ In phase 2 every input of INT1 floats: the summing nodes behind C_S, C_F and C_H
 Fix
 ---
 
-A resistor of 1e10 ohm beside each reset switch of INT1 (summing node to vinv, A1's and A2's inputs to their outputs) gives every node a DC path to the level that the resets leave, so the operating point of phase 2 is found by source stepping and no longer depends on the run before. The corners of these resistors lie below 20 Hz, and the margin is read above 100 Hz. A1's inputs are also held by a source at their closed-loop level while INT1's loop is open for the common-mode loops, and the boosters' transient starts from zero (uic), since the unpowered integrators have no operating point worth finding. With these, every node of INT1 sits at 157 mV in phase 2 at ss_cold, and the margins read 51.0 degrees at ss_cold and 48.2 at tt with 8 units of C_C (extracted).
+A resistor of 1e10 ohm beside each reset switch of INT1 (summing node to vinv, A1's and A2's inputs to their outputs) gives every node a DC path to the level that the resets leave, so the operating point of phase 2 is found by Newton's method with gmin or source stepping and no longer depends on the run before. With INT1's loop opened for the common-mode loops, the inductor across the break is a short for that operating point, so it is the same problem and converges the same way. The corners of these resistors lie below 20 Hz, and the margin is read above 100 Hz. The boosters' transient starts from zero (uic), since the unpowered integrators have no operating point worth finding. With these, every node of INT1 sits at 157 mV in phase 2 at ss_cold, and the margins read 51.0 degrees at ss_cold and 48.2 at tt with 8 units of C_C (extracted). With 10 units the bench ran at every corner on the extracted netlist and on the schematic alike (table in INT1 layout).
+
+A source that held A1's inputs at their closed-loop level while INT1's loop was open was tried first: it let the extracted netlist through, but on the schematic the operating point still fell off at tt (C_H's plates at -95 mV) and then A2's inputs at 304 mV, since with the loop cut the high-gain stages have no defined point; it was taken out again.
