@@ -8,6 +8,8 @@ The fdamp and latch runs were made on the netlist before the stability bench's b
 Crossings
 ---------
 
+Every run in this note predates the drawn INT1 and was made on its schematic with estimated wire loads and single capacitors. Since INT1 is drawn, `make crossings` simulates its extracted netlist, and the crossings have not been run again.
+
 .. list-table::
    :header-rows: 1
    :widths: 26 10 11 11 11 11 10 10

@@ -129,7 +129,7 @@ The figures below compare the extracted INT1 with its schematic at each corner, 
      - 83.8
      - 83.9
 
-The step and the leak stay pending at ss_cold and ff_hot, as they were on the schematic (failure notes INT1 held-plate leakage and INT1 step too large at ss, 0.44 V, 0 C). The layout's couplings move the step at tt by +1%, most of it from the sampled plates and INT1's outputs (failure note Capacitor array wiring on A2's nodes). The hold bench was not run on this schematic. The INT1 bench of the analog configuration, int1_drawn, holds vinv as its two kit transistors and x1's load as INT2's sampling capacitors without their switches, and read an offset of -0.016 to -0.038% FS over the three corners in `signoff run signoff/int1.toml`. The modulator's rows with INT1 extracted are in the README's results, from CI.
+The step and the leak stay pending at ss_cold and ff_hot, as they were on the schematic (failure notes INT1 held-plate leakage and INT1 step too large at ss, 0.44 V, 0 C). The layout moves the step at tt from -0.14% to +0.89%. With 8 units of C_C, runs on copies of the extracted netlist with groups of couplings removed placed such an excess in couplings of x1 to A1's inputs, since shielded, and between C_S's plates and the summing node (failure note Capacitor array wiring on A2's nodes); the present excess was not broken down again. The hold bench was not run on this schematic. The INT1 bench of the analog configuration, int1_drawn, holds vinv as its two kit transistors and x1's load as INT2's sampling capacitors without their switches, and read an offset of -0.016 to -0.038% FS over the three corners in `signoff run signoff/int1.toml`. The modulator's rows with INT1 extracted are in the README's results, from CI.
 
 Extracted capacitance
 ---------------------

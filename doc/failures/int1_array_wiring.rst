@@ -16,4 +16,4 @@ The step came from the channel, where x1p's track ran beside h1n's and x1n's bes
 Fix
 ---
 
-The array keeps shields only around the summing nodes and the held plates, spaces every other track and crossbar 1 um or more, and ends each track at its highest unit. A2's inputs came down to 28 fF and A1's outputs to 28 fF in the array alone. The channel gives A1's and A2's inputs rows of their own between vss shields. With both, the margin reads 47.6 degrees at tt and 47.1 at ff_hot, and the step +0.40% at tt, extracted.
+The array keeps shields only around the summing nodes and the held plates, spaces every other track and crossbar 1 um or more, and ends each track at its highest unit. A2's inputs came down to 28 fF and A1's outputs to 28 fF in the array alone. The channel gives A1's and A2's inputs rows of their own between vss shields. With both, the margin read 47.6 degrees at tt and 47.1 at ff_hot, and the step +0.40% at tt, extracted. C_C then went from 8 units (1.98 pF) to 10 (2.48 pF), filling the array's last four inner places, which gives 50.8, 53.9 and 50.0 degrees at tt, ss_cold and ff_hot extracted, and a step of +0.89% at tt, within 1% but up from +0.40%; the cause of that rise was not isolated.
