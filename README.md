@@ -32,25 +32,25 @@ Block diagram
 Results
 -------
 
-The figures below are from the schematic, with estimated wire loads and MIM plate parasitics and no layout, each from `signoff sim signoff/subvolt.toml BENCH --corner CORNER` on the netlist of this landing unless the row says otherwise, and CI's `signoff run` repeats every row it holds. No figure comes from the model yet, because the model is not built. A row that is not met stands in `signoff/pending` with its best figure.
+Every figure below is from `signoff run signoff/subvolt.toml` in the CI run on a clean clone of commit f220223, whose netlist and benches the landing keeps. INT1 is simulated from its drawn and extracted layout (Magic, capacitance only), and every other block from its schematic with estimated wire loads; signoff's table calls both "on the schematic", since the configuration is of kind models. No figure comes from the model yet, because the model is not built. A row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.15 | | | mod_sine, CI |
-| DC error at plus or minus 50% FS (% FS) | within 2 | +0.25 at -50%, -0.24 at +50% | +1.45 at -50%, -1.46 at +50% | +0.38 at -50%, -0.41 at +50% | mod_dc, CI |
-| Offset, sinc3 over 200 clocks (% FS) | within 1 | 0.000 | -0.0008 | 0.000 | mod_dc, CI |
-| Active supply current (nA) | 400 or less at tt | 309.8 | 9.61 | 3,281 | mod_current |
-| Powered-down current (nA) | 3 or less | 0.081 | 0.0051 | 2.64 | mod_sleep |
-| INT1 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.196 | 0.761 | 0.150 | mod_startup, CI |
-| INT2 output common mode at the end of phase 2, 8 clocks after enable (mV) | 10 or less | 0.559 | 0.357 | 0.512 | mod_startup, CI |
-| Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0089 | 0.414 | 0.0067 | mod_startup, CI |
-| Boosted level, 8 clocks after enable (%) | 5 or less | 0.0055 | 0.0025 | 0.0056 | mod_startup, CI |
-| INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.14 to 0.23 | | | int1_offset, CI |
-| INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | +0.010 | -16.0 (missed) | -1.36 (missed) | int1_offset |
-| INT1 state lost in a clock at about 0.39 FS (%) | within 0.25 | 0.013 | 0.948 (missed) | 0.339 (missed) | int1_hold |
-| INT1 phase margin (deg) | 45 or more | 46.7 | 47.8 | 45.5 | stability |
+| Sine tracking error, 4 Hz at -6 dBFS through 100 kOhm (% FS) | 2 or less at tt | 0.054 | | | mod_sine |
+| DC error at minus and plus 50% FS (% FS) | within 2 | -0.047, +0.047 | +1.70, -1.69 | +0.15, -0.18 | mod_dc |
+| Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.0099 | +0.0099 | -0.033 | mod_dc |
+| Active supply current (nA) | 400 or less at tt | 309.3 | | | mod_current |
+| Powered-down current (nA) | 3 or less | 0.081 | 0.0053 | 2.64 | mod_sleep |
+| INT1 output common mode, 8 clocks after enable (mV) | 10 or less | 0.24 | 0.27 | 0.022 | mod_startup |
+| INT2 output common mode, 8 clocks after enable (mV) | 10 or less | 0.30 | 0.17 | 0.37 | mod_startup |
+| Inverter-threshold bias, 8 clocks after enable (mV) | 10 or less | 0.0074 | 0.43 | 0.0041 | mod_startup |
+| Boosted level, 8 clocks after enable (%) | 5 or less | 0.0019 | 0.0020 | 0.0038 | mod_startup |
+| INT1 input-referred offset under mismatch, 20 samples (% FS) | within 1.5 | -0.51 to 0.80 | | | int1_offset |
+| INT1 step per clock at 10% FS against C_S/C_F (%) | within 1 | +0.89 | -12.3 (missed) | -1.81 (missed) | int1_offset |
+| INT1 state lost in a clock at about 0.39 FS (%) | within 0.25 | -0.105 | 1.45 (missed) | 0.387 (missed) | int1_hold |
+| INT1 phase margin (deg) | 45 or more | 50.8 | 53.9 | 50.0 | stability |
 | INT2 phase margin (deg) | 45 or more | 92.3 | 90.8 | 99.4 | stability |
-| Common-mode loop phase margin, worst amplifier (deg) | 45 or more | 85.4 | 91.7 | 83.9 | stability |
+| Common-mode loop phase margin, worst amplifier (deg) | 45 or more | 85.4 | 91.6 | 83.8 | stability |
 | Non-overlap dead time (% of a half period) | 5 or less | 0.15 | 1.52 | 0.042 | clocks |
 | Non-overlap gap over the slowest boosted edge | 3 or more | 6.51 | 7.80 | 5.34 | clocks |
 | Boosted level at the start of a phase (VDD) | 1.8 or more | 1.92 | 1.94 | 1.90 | clocks |
@@ -59,18 +59,13 @@ The figures below are from the schematic, with estimated wire loads and MIM plat
 | Header off leakage (nA) | 1.5 or less | 0.037 | 0.0023 | 1.45 | header |
 | Comparator decision for 1 mV (us) | 20 or less | 0.073 | 0.600 | 0.023 | latch |
 | fdamp DC gain (dB) | 24 or more | 40.4 | 43.5 | 32.5 | fdamp |
-| fdamp supply current (nA) | | 77.6 | 1.88 | 874 | fdamp |
-| Modulator clock, elapsed time of a single-threaded run, eight runs at once (s) | 8 or less | 8.4 to 8.8 (missed) | 9.2 (missed) | 6.8 to 7.3 | mod_dc and mod_sine, CI |
+| Modulator clock, ngspice's analysis time, eight runs at once (CPU s) | 8 or less, 4 aimed | 4.5 to 4.6 | 4.8 to 5.1 | 3.8 to 4.0 | mod_dc and mod_sine |
 
-Each amplifier is one fdamp, and A2 is one fdamp of twice the units, so the fdamp rows give the gain and current of A1 and A3 and half the current of A2. The rows marked CI are from the CI run of this landing on a clean clone, and the others from `signoff sim` runs on this landing's netlist, which CI repeated with the same figures, except mod_current's at ss_cold and ff_hot: CI runs that row at tt only, and those two figures are from runs of the power-down revision before INT1's held-plate switch was resized. The power-down revision of this landing has an 8 um header switch, two l = 0.13 um nMOS in series on every path that is off in sleep, short input switches in INT1 and a power-up preset of the latch (failure notes Powered-down current at ff_hot and Power-down revision that stopped the start-up run at ss_cold). The header bench loads vdda with a copy of the modulator's active current that follows the corner, 318 nA, 9.38 nA and 3.30 uA at tt, ss_cold and ff_hot against mod_current's 310 nA, 9.61 nA and 3.28 uA, and the header drops 18.2 mV at ff_hot against the project's 10 mV (failure note Header drop at ff_hot). int1_offset runs its 20 mismatch samples at tt.
+The drawn INT1 passes DRC and LVS and its own row in `signoff run signoff/int1.toml` (SIGNOFF PASS in the same CI run), and its layout, extracted capacitances and the comparison with its schematic are in INT1 layout under `doc/`. Against its own schematic without wire loads, the layout costs INT1 1.6 to 1.9 degrees of margin; against the previous landing, whose schematic had 1.7 pF of C_C and estimated loads, the margin rose by 3.5 to 6.1 degrees with C_C now 2.48 pF, the step at tt moved from +0.01% to +0.89%, and the DC error at ss_cold widened from 1.45 to 1.70% FS, still within 2. The mod_dc and mod_sine clocks are the 'Total analysis time' of each 200-clock and 232-clock run over its clocks. The stability bench finds INT1's operating point in the integrating phase through resistors of 1e10 ohm beside its reset switches (failure note Stability bench's operating point in the integrating phase). The INT1 benches drive INT1 with ideal phases and the dac at VDD/2, which the design review's findings 22 and 25 leave to later work.
 
-The stability bench opens each loop at the break ports that INT1, INT2 and every amplifier carry at its cut, which the level above joins into one net, and finds each loop gain by Tian's method in the integrating phase. It first runs the header, phases and boosters on their switch-gate loads, the same circuit as the clocks bench's, and holds each switch gate that is on at its own booster's level at the end of its phase, 1.87, 1.93 and 1.64 VDD at the lowest at tt, ss_cold and ff_hot. Against an ideal 2 VDD the lower gates raise INT2's margin at ff_hot by 2.3 degrees and A3's common-mode margin by 3.1, and move INT1's by less than 0.1.
+CI on that commit took 1,722 s on 8 cores with 11,357 CPU s in its child processes, and failed only on the amplifier fault patch, which had lost its header; the commit after it restores the header, and its CI run is the landing's.
 
-The INT1 hold bench builds a state of about +0.39 FS in six clocks, holds it for seven, drives it to about -0.39 FS and holds it again, and reads the share of the state lost in a clock from the drift at the two signs, so that a constant offset drift cancels. It gives no figure where the two held states are not of opposite sign and 2% FS or more each, or a reading of x1 lies outside plus or minus VDD. The figure lumps the leakage of the held plate and of the summing node with the part of the switches' charge injection that is odd in x1. Both INT1 benches read x1 15 us before the clock edge, while b2e is still high, which is the value that INT2 samples, because x1 runs freely once b2 has fallen (failure note INT1 step too large at ss, 0.44 V, 0 C). They load x1 with INT2's input and hold INT2's summing nodes and A3's inputs at vinv, so that A3 integrates nothing and stays off its rails. INT1's held-plate switch is four devices of 0.3 um by 0.15 um, whose short channel leaks far less at ff_hot than the former 2 um by 1 um stack, which lost 5% of the state in every clock there and turned it into the gain error of the DC row; C_S is trimmed to 1/8 of C_F with the kit's edge capacitance; and the amplifier reset switches are two devices whose middle goes to vinv in phase 2 (failure note INT1's floating amplifier inputs in phase 2). The latch bench now takes its phases from the phases block, so its decision times follow the corner and are shorter than the previous bench's.
-
-CI runs mod_dc and mod_sine to their ends. In the CI run of this landing, with eight simulations on the 8 cores, the nine 200-clock mod_dc runs took 1,672 to 1,765 s at tt, 1,843 to 1,850 s at ss_cold and 1,352 to 1,469 s at ff_hot, and the 232-clock sine 1,973 s, so a clock costs 8.4 to 9.2 s at tt and ss_cold against the budget of 8 s, which stays in the pending list. Over the first 40 clocks of mod_dc at 0% FS, run by hand with about four other simulations beside them on the netlist with the split reset switches (before the held-plate switch and the power-down revision), a clock took 7.3 s at tt, 7.9 s at ss_cold and 6.5 s at ff_hot. The four attempts that got here are in the failure note Whole-modulator clock over its CPU budget. The whole of the CI run took 3,040 s (51 minutes), and a second one on a clean clone of the next commit, which changed only the pending list and documents, read the same figures in 3,292 s (55 minutes) with one hand simulation beside it; the INT1 hold bench, which took 20 to 35 minutes at ss_cold while A3 rang at its rails, now takes under 2 minutes. The DC error at plus and minus 50% FS is a gain error of about -0.5% at tt, -2.9% at ss_cold, where INT1 has not settled its rebuild of x1 when INT2 samples it, and -0.8% at ff_hot.
-
-The crossings of the supply and temperature ranges, passives against transistors, and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`), and their results, failures too, are in Crossings and mismatch under `doc/`.
+The crossings of the supply and temperature ranges and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`); their results, failures too, are in Crossings and mismatch under `doc/` and were made on the schematic before INT1 was drawn.
 
 Tools
 -----
