@@ -63,7 +63,7 @@ Every figure below is from `signoff run signoff/subvolt.toml` in the CI run on a
 
 The drawn INT1 passes DRC and LVS and its own row in `signoff run signoff/int1.toml` (SIGNOFF PASS in the same CI run), and its layout, extracted capacitances and the comparison with its schematic are in INT1 layout under `doc/`. Against its own schematic without wire loads, the layout costs INT1 1.6 to 1.9 degrees of margin; against the previous landing, whose schematic had 1.7 pF of C_C and estimated loads, the margin rose by 3.5 to 6.1 degrees with C_C now 2.48 pF, the step at tt moved from +0.01% to +0.89%, and the DC error at ss_cold widened from 1.45 to 1.70% FS, still within 2. The mod_dc and mod_sine clocks are the 'Total analysis time' of each 200-clock and 232-clock run over its clocks. The stability bench finds INT1's operating point in the integrating phase through resistors of 1e10 ohm beside its reset switches (failure note Stability bench's operating point in the integrating phase). The INT1 benches drive INT1 with ideal phases and the dac at VDD/2, which the design review's findings 22 and 25 leave to later work.
 
-CI on that commit took 1,722 s on 8 cores with 11,357 CPU s in its child processes, and failed only on the amplifier fault patch, which had lost its header; the commit after it restores the header, and its CI run is the landing's.
+CI on that commit took 1,722 s on 8 cores with 11,357 CPU s in its child processes, and failed only on the amplifier fault patch, which had lost its header. CI on a clean clone of e43290d, which restores the header, read the same figures, ended SIGNOFF PASS for int1 and SIGNOFF OPEN for subvolt with every failure pending, and took 1,709 s on 8 cores with 11,261 CPU s in its child processes.
 
 The crossings of the supply and temperature ranges and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`); their results, failures too, are in Crossings and mismatch under `doc/` and were made on the schematic before INT1 was drawn.
 
