@@ -4,7 +4,7 @@ PYTHON ?= python3
 # put the venv first, so that the post scripts that signoff starts find its packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract layout-png test run signoff crossings mismatch clean
+.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep clean
 
 setup: $(VENV)/installed
 
@@ -68,6 +68,14 @@ mismatch: build/extracted/int1_merged.spice
 	status=0; for corner in tt_lowv tt tt_hiv; do \
 	  signoff sim sweeps/crossings.toml int1_offset --corner $$corner --samples 60 --seed 1 --out build/mismatch/$$corner || status=1; \
 	done; exit $$status
+
+# mod_dc at ss_cold at dc inputs every 5% fs from -70 to +70% fs, once, outside ci: 29 runs of
+# 200 clocks, about 8 cpu hours; results in build/dc_sweep, recorded in doc/
+DC_SWEEP = $(shell seq -s, -70 5 70)
+DC_SWEEP_JOBS ?= 8
+
+dc-sweep: build/extracted/int1_merged.spice
+	signoff sim signoff/subvolt.toml main_dc --corner ss_cold --at vin_pct=$(DC_SWEEP) -j $(DC_SWEEP_JOBS) --out build/dc_sweep
 
 clean:
 	rm -rf build

@@ -178,3 +178,38 @@ A revised INT1 phase plan was reviewed before it was built by one reviewer who h
      - Worked and found within budget: a leak of 0.061% a clock at ff_hot and 0.082% at ff 0.36 V 70 C, injection of 0.07% FS, a phase margin of 48.9 to 50.7 degrees, an A2 offset residual of 17 uV or less, and 18.5 uVrms of added noise, about 54 uVrms in all against 60.
 
 The plan was built and taken back out, as the failure note records: the review did not foresee the gate current of the boosted switches into the floating free plate, nor the open-loop gap between the fall of b2 and the rise of b1e, in which x1 is held by nothing. Both fixes named there change the phase plan again, and each is reviewed before it is built.
+
+Review of the corners landing
+-----------------------------
+
+The landing that closed the corners was read against its cells and benches, with hand copies of the int1_offset deck run at ss_cold and whole-modulator runs at further inputs (Subvolt Logger design review, Review of the corners landing). The rows below are the findings that the model landing takes up, numbered as there. Findings 23 to 25 and 27 belong to later work and are not handled here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - #
+     - Case
+     - Severity
+     - Handling in this project
+     - Run or test that shows it
+   * - 21
+     - At ss_cold INT1 does not store its offsets within phase 1: A2's reset carries the state through C_T and C_C onto A1's shorted node, whose residue on C_H becomes a summing-node error in the next phase 2, a loss of about 0.94% of the state a clock.
+     - serious
+     - Found and left to its own work, which changes INT1's phase plan after a review. The model's INT1 run in loop conditions shows the same at ss_cold: the summing node is still 1.7 and -7.9 mV off when b2e falls, and the per-clock model leaves 4.85e-3 FS rms a clock against its bound of 1e-3 FS, so the model refuses INT1's fit there and gives no INL or SNDR at ss_cold.
+     - model at ss_cold (int1_fit_rms, printed with the refused fit's figures); int1_step and int1_leak, pending
+   * - 22
+     - The INT1 benches hold the dac at VDD/2, so C_S moves by 0.1 VDD at most in phase 2, three to seventeen times less than in the loop, and the error depends on the previous clock.
+     - serious
+     - The model's INT1 run (benches/model_int1.sp) drives INT1 as the loop does: the dac cell at 0 or VDD in the ideal loop's bit pattern over DC inputs of 0, plus and minus 25, 50 and 70% FS, the switch gates from the header, phases and boosters on a host clock, x1 loaded by INT2, states up to 0.37 FS. The model takes INT1's gain, offset, leak (linear and cubic in the state) and settling memory per clock from a least-squares fit to that run.
+     - model, every corner: at tt gain 0.9913, leak -0.103%, memory 0.0076, fit rms 8.1e-5 FS; at ss_cold the step at zero input reads +9.7% and +9.1% against C_S/C_F on clocks where the bit changes and -0.8% to +1.8% where it repeats, as the finding says
+   * - 26
+     - CI ran about 6 CPU hours in 55 minutes on 8 cores, and must fit 120 minutes on a machine of 2 cores.
+     - serious
+     - .ci/run prints the cores it ran on, each configuration's CPU seconds and the total of its child processes beside its time, and the README records them. Each landing reports the CPU seconds of a whole-modulator clock at each corner, from ngspice's analysis time. The clock still costs more than the 4 CPU s that 2 cores need, and stays pending (cpu-clock).
+     - .ci/run's last lines; the model and agreement benches print the CPU seconds of their own runs
+   * - 28
+     - mod_dc at ss_cold and +25% FS stopped with "timestep too small" at 133.3 ms, naming clk, where CI's inputs run through.
+     - serious
+     - Cause found, no fix yet (failure note mod_dc stops at a late latch decision at ss_cold): the latch decides from x2 of about 0.23 mV, regenerates for 1 to 2 us into the b1 and b1e boost edges and INT2's transfer, 15 us after the rising clk edge, and Newton fails there on a step of about 110 ns, from which ngspice does not recover. A run at trtol 0.5 passed the case without shortening the steps in that window, and is not taken as a fix. A make target runs mod_dc at ss_cold at every 5% FS from -70 to +70% FS.
+     - The failing case rerun on the corners landing's netlist and the drawn one; make dc-sweep, recorded in DC sweep at ss_cold under `doc/`

@@ -1,0 +1,72 @@
+.param tclk=976.5625u
+
+* supply, and the host's ground on the body bias pin
+vsup vdd 0 {vdd}
+vbias vbp 0 0
+
+* host clock and enable, 50 ns edges through 10 kohm and 0.5 pf of wiring
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
+rclk clk_s clk 10k
+cclk clk 0 0.5p
+ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
+ren en_s en 10k
+cen en 0 0.5p
+
+* staircase, bits and stop time, written for each run
+.include int1_loop_sources.inc
+.csparam stop = {stop}
+
+* inputs through 100 kohm and 0.5 pf of wiring
+rinp inp_s vinp 100k
+rinn inn_s vinn 100k
+cinp vinp 0 0.5p
+cinn vinn 0 0.5p
+
+* bits in place of the latch
+* q and qb come from sources that follow the ideal loop's bits, not from the latch, so that x1 runs
+* through the loop's own states whatever int1's errors; each edge comes 10 us into phase 1, early in
+* the phase as the latch decides (int1 takes the dac only in phase 2), and takes 300 ns
+rq q_s q 10k
+rqb qb_s qb 10k
+
+* power-down, phases and boosters as the top cell wires them
+xhdr en clk vdda ena ckg slp vdd 0 header
+xph ckg p1 p1e p2 p2e p1n p2n g1n g2n ena vdda vdd 0 vbp phases
+xb1 p1 b1 slp vdda 0 vbp booster
+xb1e p1e b1e slp vdda 0 vbp booster
+xb2 p2 b2 slp vdda 0 vbp booster
+xb2e p2e b2e slp vdda 0 vbp booster
+
+* latch's gate load on its phase lines
+.include benches/boosted.inc
+xg1 p1 vdda 0 vbp gateload
+xg1e p1e vdda 0 vbp gateload
+xg2 p2 vdda 0 vbp gateload
+xg1n p1n vdda 0 vbp gateload
+xg2n p2n vdda 0 vbp gateload
+
+* switch reference
+xvi vinv vdda 0 vbp vinv
+
+xdut vinp vinn dacp dacn x1p x1n h1p h1p h1n h1n a1cm a1cm a2cm a2cm vinv b1 b1e b2 g1n g2n vdd vdda 0 vbp int1
+
+* int2 as the load of x1 and of the dac
+* hold int2's summing nodes and a3's inputs at vinv: its input then loads x1 as in the loop,
+* while a3 integrates nothing; left free, a3 ran into its rails and rang (a3's common-mode ring)
+xload x1p x1n dacp dacn x2p x2n vinv vinv vinv vinv a3cm a3cm vinv b1 b2 b2e g1n vdd vdda 0 vbp int2
+
+* dac, and the host's load on bs
+xd q qb ena dacp dacn bs vdd 0 dac
+cbs bs 0 5f
+
+* truncation bound of the modulator decks, behind the same 50 ns clk and en edges
+.options trtol=1
+
+.save v(x1p) v(x1n) v(vinp) v(vinn) v(dacp) v(dacn) v(b2e) v(vdd)
+.control
+tran 10u $&stop 0 50u
+set wr_singlescale
+set wr_vecnames
+wrdata int1_loop.txt v(x1p) v(x1n) v(vinp) v(vinn) v(dacp) v(dacn) v(b2e) v(vdd)
+rusage all
+.endc
