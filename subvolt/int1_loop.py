@@ -1,5 +1,4 @@
 import csv
-import os
 import sys
 from pathlib import Path
 
@@ -268,20 +267,5 @@ def characterise(folder, header=None, netlist=None):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set: run this through signoff")
-        figures = characterise(folder)
-    except (spicerun.SpiceError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if np.ndim(value) == 0:
-            print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spicerun.bench_main(characterise))

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import numpy as np
 
 from subvolt import spicerun
 from subvolt.model import Parameters, fit_int2, run_loop
-from subvolt.wrdata import load_table
+from subvolt.wrdata import load_pairs
 
 TCLK = 1 / 1024
 DECK = Path(__file__).resolve().parents[1] / "benches" / "model_int2.sp"
@@ -83,14 +82,7 @@ def pwl(name, nodes, points):
 
 def read_run(path):
     """Columns clk, b2e, x2, x1, dac and vdd of a wrdata file, each against its own time column."""
-    table = load_table(path, spicerun.SpiceError, spicerun.SpiceError)
-    if table.shape[1] != 12 or table.shape[0] < 2 or not np.isfinite(table).all():
-        raise spicerun.SpiceError(f"{path} has {table.shape[1]} columns or non-finite values, not six wrdata pairs")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise spicerun.SpiceError(f"{path} has time running backwards")
-    names = ("clk", "b2e", "x2", "x1", "dac", "vdd")
-    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
+    return load_pairs(path, ("clk", "b2e", "x2", "x1", "dac", "vdd"), spicerun.SpiceError)
 
 
 def falling_crossings(time, signal, level):
@@ -204,20 +196,5 @@ def characterise(folder, header=None, netlist=None):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise spicerun.SpiceError("SIGNOFF_DIR is not set: run this through signoff")
-        figures = characterise(folder)
-    except (spicerun.SpiceError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if np.ndim(value) == 0:
-            print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spicerun.bench_main(characterise))

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import numpy as np
 
 from subvolt import spicerun
 from subvolt.int2_run import falling_crossings, instants, pwl
-from subvolt.wrdata import load_table
+from subvolt.wrdata import load_pairs
 
 TCLK = 1 / 1024
 FIRST_RISE = 1e-6
@@ -58,14 +57,7 @@ def level_sources(x2_mv):
 
 def read_run(path):
     """Columns p1e, x2, the twin's x2, dac, q and vdd of a wrdata file, each against its own time column."""
-    table = load_table(path, spicerun.SpiceError, spicerun.SpiceError)
-    if table.shape[1] != 12 or table.shape[0] < 2 or not np.isfinite(table).all():
-        raise spicerun.SpiceError(f"{path} has {table.shape[1]} columns or non-finite values, not six wrdata pairs")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise spicerun.SpiceError(f"{path} has time running backwards")
-    names = ("p1e", "x2", "twin", "dac", "q", "vdd")
-    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
+    return load_pairs(path, ("p1e", "x2", "twin", "dac", "q", "vdd"), spicerun.SpiceError)
 
 
 def decisions(time, columns, clocks):
@@ -179,19 +171,5 @@ def characterise(folder, header=None, netlist=None):
             "latch_disorder": found["disorder"], "latch_kick_mv": float(max(kicks)) * 1e3, "latch_cpu_s": cpu}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise spicerun.SpiceError("SIGNOFF_DIR is not set: run this through signoff")
-        figures = characterise(folder)
-    except (spicerun.SpiceError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spicerun.bench_main(characterise))

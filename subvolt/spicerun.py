@@ -1,7 +1,10 @@
 import os
+import sys
 import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 # a run that printed any of these gave no result, whatever ngspice's exit code
 FAILURES = re.compile(
@@ -79,3 +82,19 @@ def analysis_seconds(log):
     if not found:
         raise SpiceError("the run printed no 'Total analysis time': its deck needs `rusage all`")
     return float(found[-1])
+
+
+def bench_main(characterise):
+    """Run a block's characterisation in signoff's run folder and print its scalar figures; 1 on any failure."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise SpiceError("SIGNOFF_DIR is not set: run this through signoff")
+        figures = characterise(folder)
+    except (SpiceError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if np.ndim(value) == 0:
+            print(f"{name} = {value:.6g}")
+    return 0

@@ -205,25 +205,3 @@ def test_sources_follow_the_bits_and_the_staircase():
     assert times[3] == pytest.approx(1.5 * T + int1_loop.BIT_DELAY, abs=1e-12)
     stop = float(text.split(".param stop=")[1])
     assert stop == pytest.approx(3.5 * T + int1_loop.STOP_AFTER, abs=1e-12)
-
-
-def test_main_without_signoff_fails(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert int1_loop.main() != 0
-    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert int1_loop.main() != 0
-    assert "error" in capsys.readouterr().err
-
-
-def test_main_prints_figures_and_fails_on_a_bad_run(monkeypatch, capsys, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(int1_loop, "characterise", lambda folder: {"int1_gain": 0.99, "int1_offset_samples": [0.001]})
-    assert int1_loop.main() == 0
-    assert capsys.readouterr().out == "int1_gain = 0.99\n"
-
-    def bad_run(folder):
-        raise int1_loop.BenchError("b2e falls 3 times")
-
-    monkeypatch.setattr(int1_loop, "characterise", bad_run)
-    assert int1_loop.main() != 0

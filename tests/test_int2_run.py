@@ -143,10 +143,3 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
     np.savetxt(short, np.ones((5, 8)))
     with pytest.raises(SpiceError):
         int2_run.read_run(short)
-
-
-def test_main_fails_outside_signoff(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    assert int2_run.main() == 1
-    assert "c1 =" not in capsys.readouterr().out

@@ -114,10 +114,3 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
         latch_run.read_run(tmp_path / "absent.txt")
     with pytest.raises(SpiceError):
         latch_run.read_run(CASES / "garbled_waveform.txt")
-
-
-def test_main_fails_outside_signoff(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    assert latch_run.main() == 1
-    assert "latch_offset" not in capsys.readouterr().out

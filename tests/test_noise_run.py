@@ -119,10 +119,3 @@ def test_log_checks():
         noise_run.check_log(LOG.replace("phase1_x2_cm = 0.167", "phase1_x2_cm = 0.39"))
     with pytest.raises(SpiceError):
         noise_run.check_log(LOG.replace("phase2_x1_cm = 0.168", "phase2_x1_cm = 0.02"))
-
-
-def test_main_fails_outside_signoff(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    assert noise_run.main() == 1
-    assert "noise_int1_v2" not in capsys.readouterr().out

@@ -65,7 +65,9 @@ The drawn INT1 passes DRC and LVS and its own row in `signoff run signoff/int1.t
 
 CI on that commit took 1,722 s on 8 cores with 11,357 CPU s in its child processes, and failed only on the amplifier fault patch, which had lost its header. CI on a clean clone of e43290d, which restores the header, read the same figures, ended SIGNOFF PASS for int1 and SIGNOFF OPEN for subvolt with every failure pending, and took 1,709 s on 8 cores with 11,261 CPU s in its child processes.
 
-The crossings of the supply and temperature ranges and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`); their results, failures too, are in Crossings and mismatch under `doc/` and were made on the schematic before INT1 was drawn.
+The crossings of the supply and temperature ranges and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`); their results, failures too, are in Crossings and mismatch under `doc/` and were made on the schematic before INT1 was drawn. `make dc-sweep` runs mod_dc at ss_cold at every 5% FS from -70 to +70% FS; its results are in DC sweep at ss_cold under `doc/`.
+
+The model of errors and noise (`subvolt/model.py`) runs the CIFB loop clock by clock with parameters that the `model` bench fits at each corner from block runs in loop conditions: INT1 extracted with the dac in the ideal loop's bit pattern and its gates from the boosters, INT2, the latch, and .noise of each amplifier in its phase. Its figures, the agreement bench and the noise estimate are described in Model of errors and noise under `doc/`.
 
 Tools
 -----
@@ -92,4 +94,4 @@ CI (`.ci/run`) installs what it needs, runs `make setup layout extract test`, th
 Documents
 ---------
 
-The design review and its table of findings are under `doc/`, with INT1 layout, which describes the drawn cell and its extracted capacitances, and each design failure met so far has a short note there, with its cause and fix.
+The design review and its table of findings are under `doc/`, with INT1 layout, which describes the drawn cell and its extracted capacitances, Model of errors and noise, DC sweep at ss_cold, and a short note for each design failure met so far, with its cause and fix.
