@@ -202,12 +202,12 @@ The landing that closed the corners was read against its cells and benches, with
      - The INT1 benches hold the dac at VDD/2, so C_S moves by 0.1 VDD at most in phase 2, three to seventeen times less than in the loop, and the error depends on the previous clock.
      - serious
      - The model's INT1 run (benches/model_int1.sp) drives INT1 as the loop does: the dac cell at 0 or VDD in the ideal loop's bit pattern over DC inputs of 0, plus and minus 25, 50 and 70% FS, the switch gates from the header, phases and boosters on a host clock, x1 loaded by INT2, states up to 0.37 FS. The model takes INT1's gain, offset, leak (linear and cubic in the state) and settling memory per clock from a least-squares fit to that run.
-     - model, every corner: at tt gain 0.9913, leak -0.103%, memory 0.0076, fit rms 8.1e-5 FS; at ss_cold the step at zero input reads +9.7% and +9.1% against C_S/C_F on clocks where the bit changes and -0.8% to +1.8% where it repeats, as the finding says
+     - model, every corner (CI of 97f6d63): at tt gain 0.9913, leak -0.103%, memory 0.0076, fit rms 8.1e-5 FS. In a run of the same INT1 deck at ss_cold with `signoff sim`, the step at zero input read +9.7% and +9.1% against C_S/C_F on clocks where the bit changes and -0.8% to +1.8% where it repeats, as the finding says
    * - 26
      - CI ran about 6 CPU hours in 55 minutes on 8 cores, and must fit 120 minutes on a machine of 2 cores.
      - serious
      - .ci/run prints the cores it ran on, each configuration's CPU seconds and the total of its child processes beside its time, and the README records them. Each landing reports the CPU seconds of a whole-modulator clock at each corner, from ngspice's analysis time. The clock still costs more than the 4 CPU s that 2 cores need, and stays pending (cpu-clock).
-     - .ci/run's last lines; the model and agreement benches print the CPU seconds of their own runs
+     - .ci/run's last lines: CI of 97f6d63 took 3,232 s on 8 cores with 20,479 CPU s, which 2 cores would need about 2.8 hours for (pending ci-time); the model and agreement benches print the CPU seconds of their own runs
    * - 28
      - mod_dc at ss_cold and +25% FS stopped with "timestep too small" at 133.3 ms, naming clk, where CI's inputs run through.
      - serious

@@ -73,7 +73,7 @@ ngspice has no periodic noise analysis, so noise_uv is an estimate, the root sum
 Results
 -------
 
-The figures below come from `signoff sim signoff/subvolt.toml model` at each corner (runs under build/dev/model_CORNER), on the drawn INT1's extracted netlist and the other blocks' schematics. The model's own figures are the model's; every block parameter comes from the transistors.
+The figures below come from the `model` bench in the CI run of commit 97f6d63 on a clean clone, on the drawn INT1's extracted netlist and the other blocks' schematics. The model's own figures are the model's; every block parameter comes from the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -120,43 +120,43 @@ The figures below come from `signoff sim signoff/subvolt.toml model` at each cor
      - 0, -0.075
      - -0.025, -0.675
    * - Noise parts: INT1 phase 2, A1 phase 1, summing node, A3 (uV)
-     - 32.9, 196.6, 31.4, 35.1
-     - 26.8, 176.8, 28.3, 41.8
-     - 40.8, 215.5, 35.8, 35.0
+     - 32.8, 196.6, 31.4, 35.1
+     - 25.6, 176.8, 28.3, 41.8
+     - 40.6, 215.5, 35.8, 35.0
    * - noise_uv, estimate (uV), limit 60
-     - 204.9
-     - 191.3
+     - 204.8
+     - 185.7
      - 225.0
    * - inl_pct over plus and minus 70% FS, limit 1
      - 0.0069
-     - none (29.4 from the refused fit)
+     - none (29.7 from the refused fit)
      - 0.098
    * - sndr_db at -6 dBFS and 2 Hz, limit 58
-     - 57.35
-     - none (36.4 from the refused fit)
+     - 57.62
+     - none (37.0 from the refused fit)
      - 56.68
    * - DC error at -50 and +50% FS, 200 clocks (% FS)
      - -0.138, +0.089
      - -6.48, +5.59 from the refused fit
      - +0.341, -0.409
 
-INL and SNDR are the worst over the nominal parameters and the four mismatch samples, each sample taking its INT1 and A3 offsets. SNDR is measured with a periodic Hann window over 16,384 clocks after 512 settling clocks, the sine in bin 32, three bins taken as signal and two as DC. The noise row is missed at every corner by a factor of 3.2 to 3.8, and A1's sample in phase 1 sets it: about 170 uV rms at A1's input, differential, multiplied by the noise gain of 9.4. The noise also takes SNDR below 58 dB at tt and ff_hot; without noise, the same loop gives about 68 dB. The plan's noise budget did not refer the amplifiers' sampled noise through the noise gain of INT1, so it read about 51 uV.
+INL and SNDR are the worst over the nominal parameters and the four mismatch samples, each sample taking its INT1 and A3 offsets. SNDR is measured with a periodic Hann window over 16,384 clocks after 512 settling clocks, the sine in bin 32, three bins taken as signal and two as DC. The noise row is missed at every corner by a factor of 3.1 to 3.8, and A1's sample in phase 1 sets it: about 170 uV rms at A1's input, differential, multiplied by the noise gain of 9.4. The noise also takes SNDR below 58 dB at tt and ff_hot; without noise, the same loop gives about 68 dB. The plan's noise budget did not refer the amplifiers' sampled noise through the noise gain of INT1, so it read about 51 uV.
 
 At ss_cold the INT1 run shows the phase-1 residue of the design review's finding 21: the summing node is still 1.7 and -7.9 mV off vinv when b2e falls, the per-clock form leaves 4.85e-3 FS rms, and the refused fit reads DC errors of -6.5 and +5.6% FS where the transistor modulator reads +1.70 and -1.69% FS. The model therefore gives no INL or SNDR at ss_cold until INT1 settles there.
 
 Agreement with the transistors
 ------------------------------
 
-The `agreement` bench runs mod_dc's deck at -50 and +50% FS on the transistors (200 clocks each, side by side) while the block runs make the model's parameters, and compares the last decimated words. In a hand run with `signoff sim` at tt (build/dev/agreement_tt), the transistors read -50.047 and +50.047% FS and the model -50.138 and +50.089% FS, a difference of -0.091 and +0.042% FS against the limit of 0.3% FS. That run's print step failed on a list among the block figures after both transistor runs had finished; the figures were read from its waveforms and the model's parameters, and the print step was then fixed.
+The `agreement` bench runs mod_dc's deck at -50 and +50% FS on the transistors (200 clocks each, side by side) while the block runs make the model's parameters, and compares the last decimated words. In the CI run of 97f6d63 the transistors read -50.047 and +50.047% FS and the model -50.138 and +50.089% FS, a difference of -0.091 and +0.042% FS against the limit of 0.3% FS, so diff_pct is -0.091% FS. Both transistor points read the same words as mod_dc's runs at tt. The model's difference comes mostly from its own gain: INT1's leak of -0.103% a clock gives +0.21% of gain in the loop, while the transistors read +0.09%.
 
 Beyond tt no row compares them. Against CI's mod_dc figures of the drawn INT1 (CI of f220223, -0.047 and +0.047% FS at tt, +1.70 and -1.69% FS at ss_cold, +0.15 and -0.18% FS at ff_hot), the model's DC errors at -50 and +50% FS differ by -0.09 and +0.04% FS at tt and by +0.19 and -0.23% FS at ff_hot. At ss_cold the model has no INT1 and misses the transistors by 8.2 and 7.3% FS on the refused fit, for the reason above.
 
 Cost
 ----
 
-A model run costs about 1,000 to 1,200 CPU s a corner, most of it in the INT1 run (347 to 441 s with its seeds) and the INT2 run (388 to 541 s); the latch run takes 123 to 199 s and the noise run a few seconds. The whole-modulator clock in the agreement bench's transistor runs cost 6.3 CPU s at tt with ten simulations on the 8 cores.
+In the CI run of 97f6d63 a model run took about 1,100 to 1,150 CPU s of ngspice's analysis time at tt and ff_hot: the INT1 run 373 to 439 s with its four seeds, the INT2 run 491 to 533 s with its seeds, the latch run 153 to 155 s and the noise run a few seconds. At ss_cold the INT1 seeds are not run once the fit is refused. The agreement bench's transistor runs cost 6.3 CPU s a clock at tt, with the other benches of CI beside them on the 8 cores.
 
 Planted fault
 -------------
 
-tests/faults/int2_dac_phase_swapped.patch swaps b1 and b2 on the nMOS halves of INT2's dac-plate switches, a slip that leaves the pMOS halves on g1n. The `model` bench then fits a2 = -0.004 and c1 = 0.065 from the INT2 run, and the loop's INL at tt reads 9.2% FS against 1% (hand run with `signoff sim` on a patched worktree of bc77c53); CI plants it against the inl row. A first choice, INT2's x1 sampling switches with their phases swapped, took c1 to about zero and SNDR to -27 dB, but left INL at 0.030% FS, because INT2 then integrates the dac alone and keeps the DC transfer; it was not kept, since SNDR already misses its limit without a fault.
+tests/faults/int2_dac_phase_swapped.patch swaps b1 and b2 on the nMOS halves of INT2's dac-plate switches, a slip that leaves the pMOS halves on g1n. The `model` bench then fits a2 = -0.004 and c1 = 0.065 from the INT2 run, and the loop's INL at tt reads 9.2% FS against 1% (hand run with `signoff sim` on a patched worktree of bc77c53); CI plants it against the inl row, but signoff counts a fault as caught only where a row that passed without it fails, and inl has no value at ss_cold without the fault, so the fault stands in the pending list until the model gives INL at ss_cold. A first choice, INT2's x1 sampling switches with their phases swapped, took c1 to about zero and SNDR to -27 dB, but left INL at 0.030% FS, because INT2 then integrates the dac alone and keeps the DC transfer; it was not kept, since SNDR already misses its limit without a fault.

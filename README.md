@@ -32,7 +32,7 @@ Block diagram
 Results
 -------
 
-Every figure below is from `signoff run signoff/subvolt.toml` in the CI run on a clean clone of commit f220223, whose netlist and benches the landing keeps. INT1 is simulated from its drawn and extracted layout (Magic, capacitance only), and every other block from its schematic with estimated wire loads; signoff's table calls both "on the schematic", since the configuration is of kind models. No figure comes from the model yet, because the model is not built. A row that is not met stands in `signoff/pending` with its best figure.
+Every figure below is from `signoff run signoff/subvolt.toml` in the CI run on a clean clone of commit 97f6d63. INT1 is simulated from its drawn and extracted layout (Magic, capacitance only), and every other block from its schematic with estimated wire loads; signoff's table calls both "on the schematic", since the configuration is of kind models. The rows marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; the noise figure is an estimate from .noise and sampled kT/C. A row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -59,11 +59,15 @@ Every figure below is from `signoff run signoff/subvolt.toml` in the CI run on a
 | Header off leakage (nA) | 1.5 or less | 0.037 | 0.0023 | 1.45 | header |
 | Comparator decision for 1 mV (us) | 20 or less | 0.073 | 0.600 | 0.023 | latch |
 | fdamp DC gain (dB) | 24 or more | 40.4 | 43.5 | 32.5 | fdamp |
-| Modulator clock, ngspice's analysis time, eight runs at once (CPU s) | 8 or less, 4 aimed | 4.5 to 4.6 | 4.8 to 5.1 | 3.8 to 4.0 | mod_dc and mod_sine |
+| Modulator clock, ngspice's analysis time, more runs than cores (CPU s) | 8 or less, 4 aimed | 5.4 to 6.3 | 5.4 to 7.0 | 4.3 to 5.4 | mod_dc and mod_sine |
+| INL over plus and minus 70% FS, model (% FS) | 1 or less | 0.0069 | none (missed) | 0.098 | model |
+| SNDR at -6 dBFS and 2 Hz in 8 Hz, model (dB) | 58 or more | 57.62 (missed) | none (missed) | 56.68 (missed) | model |
+| Input-referred noise in 8 Hz, model, estimate (uV) | 60 or less | 204.8 (missed) | 185.7 (missed) | 225.0 (missed) | model |
+| Model against transistors at minus and plus 50% FS (% FS) | within 0.3 at tt | -0.091, +0.042 | | | agreement |
 
-The drawn INT1 passes DRC and LVS and its own row in `signoff run signoff/int1.toml` (SIGNOFF PASS in the same CI run), and its layout, extracted capacitances and the comparison with its schematic are in INT1 layout under `doc/`. Against its own schematic without wire loads, the layout costs INT1 1.6 to 1.9 degrees of margin; against the previous landing, whose schematic had 1.7 pF of C_C and estimated loads, the margin rose by 3.5 to 6.1 degrees with C_C now 2.48 pF, the step at tt moved from +0.01% to +0.89%, and the DC error at ss_cold widened from 1.45 to 1.70% FS, still within 2. The mod_dc and mod_sine clocks are the 'Total analysis time' of each 200-clock and 232-clock run over its clocks. The stability bench finds INT1's operating point in the integrating phase through resistors of 1e10 ohm beside its reset switches (failure note Stability bench's operating point in the integrating phase). The INT1 benches drive INT1 with ideal phases and the dac at VDD/2, which the design review's findings 22 and 25 leave to later work.
+The drawn INT1 passes DRC and LVS and its own row in `signoff run signoff/int1.toml` (SIGNOFF PASS in the same CI run), and its layout, extracted capacitances and the comparison with its schematic are in INT1 layout under `doc/`. The mod_dc and mod_sine clocks are the 'Total analysis time' of each 200-clock and 232-clock run over its clocks; the same runs read 4.5 to 5.1 s a clock in the previous landing's CI, with fewer simulations beside them. At ss_cold the model refuses INT1's per-clock fit, because INT1 does not settle within phase 2 there (design review, finding 21), so INL and SNDR have no value at that corner. The noise estimate is set by A1's sampled noise in phase 1 referred through INT1's noise gain of about 9.4, and it also holds SNDR below 58 dB.
 
-CI on that commit took 1,722 s on 8 cores with 11,357 CPU s in its child processes, and failed only on the amplifier fault patch, which had lost its header. CI on a clean clone of e43290d, which restores the header, read the same figures, ended SIGNOFF PASS for int1 and SIGNOFF OPEN for subvolt with every failure pending, and took 1,709 s on 8 cores with 11,261 CPU s in its child processes.
+CI on that commit took 3,232 s on 8 cores with 20,479 CPU s in its child processes. It ended SIGNOFF PASS for int1 and SIGNOFF FAIL for subvolt, whose every spec failure was pending and whose only other failure was the planted INT2 fault: the model's rows fail at ss_cold without the fault, so signoff cannot count it as caught, and it now stands in the pending list (a hand run shows the fault taking the model's INL at tt from 0.0069% to 9.2% FS). The commit after it adds that pending row and documents; it was checked with `signoff run --only faults` on a clean clone, not with a whole CI run.
 
 The crossings of the supply and temperature ranges and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`); their results, failures too, are in Crossings and mismatch under `doc/` and were made on the schematic before INT1 was drawn. `make dc-sweep` runs mod_dc at ss_cold at every 5% FS from -70 to +70% FS; its results are in DC sweep at ss_cold under `doc/`.
 
