@@ -67,7 +67,7 @@ Every figure below is from `signoff run signoff/subvolt.toml` in the CI run on a
 
 The drawn INT1 passes DRC and LVS and its own row in `signoff run signoff/int1.toml` (SIGNOFF PASS in the same CI run), and its layout, extracted capacitances and the comparison with its schematic are in INT1 layout under `doc/`. The mod_dc and mod_sine clocks are the 'Total analysis time' of each 200-clock and 232-clock run over its clocks; the same runs read 4.5 to 5.1 s a clock in the previous landing's CI, with fewer simulations beside them. At ss_cold the model refuses INT1's per-clock fit, because INT1 does not settle within phase 2 there (design review, finding 21), so INL and SNDR have no value at that corner. The noise estimate is set by A1's sampled noise in phase 1 referred through INT1's noise gain of about 9.4, and it also holds SNDR below 58 dB.
 
-CI on that commit took 3,232 s on 8 cores with 20,479 CPU s in its child processes. It ended SIGNOFF PASS for int1 and SIGNOFF FAIL for subvolt, whose every spec failure was pending and whose only other failure was the planted INT2 fault: the model's rows fail at ss_cold without the fault, so signoff cannot count it as caught, and it now stands in the pending list (a hand run shows the fault taking the model's INL at tt from 0.0069% to 9.2% FS). The commit after it adds that pending row and documents; it was checked with `signoff run --only faults` on a clean clone, not with a whole CI run.
+CI on that commit took 3,232 s on 8 cores with 20,479 CPU s in its child processes. It ended SIGNOFF PASS for int1 and SIGNOFF FAIL for subvolt, whose every spec failure was pending and whose only other failure was the planted INT2 fault: the model's rows fail at ss_cold without the fault, so signoff cannot count it as caught, and it now stands in the pending list (a hand run shows the fault taking the model's INL at tt from 0.0069% to 9.2% FS). The commit after it adds that pending row and these documents, and has not been through a whole CI run.
 
 The crossings of the supply and temperature ranges and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`); their results, failures too, are in Crossings and mismatch under `doc/` and were made on the schematic before INT1 was drawn. `make dc-sweep` runs mod_dc at ss_cold at every 5% FS from -70 to +70% FS; its results are in DC sweep at ss_cold under `doc/`.
 
