@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from subvolt.wrdata import load_table
+from subvolt.wrdata import load_pairs
 
 OSR = 64
 ORDER = 3
@@ -39,14 +39,8 @@ def filtered_pct(signal_pct):
 
 def read_waveform(path):
     """Columns time, clk, bs, vdd, differential input, as wrdata writes them (a time column before each)."""
-    path = Path(path)
-    table = load_table(path, FileNotFoundError, ValueError)
-    if table.shape[1] != 8 or table.shape[0] < 2 or not np.isfinite(table).all():
-        raise ValueError(f"{path} has {table.shape[1]} columns or non-finite values, not four wrdata pairs")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path} has time running backwards")
-    return time, table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+    time, columns = load_pairs(path, ("clk", "bs", "vdd", "vin"), FileNotFoundError, ValueError)
+    return time, columns["clk"], columns["bs"], columns["vdd"], columns["vin"]
 
 
 def sample_at_falling_clock(time, clk, *signals):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from subvolt import model, spicerun
+from subvolt.wrdata import falls
 
 TCLK = 1 / model.FCLK
 BENCH = Path(__file__).parents[1] / "benches" / "model_int1.sp"
@@ -106,23 +107,6 @@ def read_waveform(path):
     if np.any(np.diff(table[:, 0]) < 0):
         raise BenchError(f"{path} has time running backwards")
     return {name: table[:, i] for i, name in enumerate(names)}
-
-
-def falls(time, signal, level, armed):
-    """Times at which signal falls through level, each interpolated between its two time points, counting
-    a fall only once the signal has been above armed since the last one."""
-    level, armed = (np.broadcast_to(np.asarray(x, dtype=float), signal.shape) for x in (level, armed))
-    down = np.flatnonzero((signal[:-1] >= level[:-1]) & (signal[1:] < level[1:]))
-    above = np.flatnonzero(signal > armed)
-    counted = []
-    for index in down:
-        last = counted[-1] if counted else -1
-        first_above = np.searchsorted(above, last, side="right")
-        if first_above < above.size and above[first_above] <= index:
-            counted.append(index)
-    index = np.array(counted, dtype=int)
-    share = (signal[index] - level[index]) / (signal[index] - signal[index + 1] - level[index] + level[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def sample_clocks(wave, clocks):

@@ -5,7 +5,7 @@ import numpy as np
 
 from subvolt import spicerun
 from subvolt.model import Parameters, fit_int2, run_loop
-from subvolt.wrdata import load_pairs
+from subvolt.wrdata import falls, load_pairs
 
 TCLK = 1 / 1024
 DECK = Path(__file__).resolve().parents[1] / "benches" / "model_int2.sp"
@@ -82,15 +82,7 @@ def pwl(name, nodes, points):
 
 def read_run(path):
     """Columns clk, b2e, x2, x1, dac and vdd of a wrdata file, each against its own time column."""
-    return load_pairs(path, ("clk", "b2e", "x2", "x1", "dac", "vdd"), spicerun.SpiceError)
-
-
-def falling_crossings(time, signal, level):
-    """Instants, interpolated, at which signal falls through level (a number or an array over time)."""
-    above = signal - level
-    index = np.flatnonzero((above[:-1] >= 0) & (above[1:] < 0))
-    share = above[index] / (above[index] - above[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
+    return load_pairs(path, ("clk", "b2e", "x2", "x1", "dac", "vdd"), spicerun.SpiceError, spicerun.SpiceError)
 
 
 def instants(crossings, edges, window):
@@ -111,8 +103,8 @@ def clock_readings(time, columns, clocks):
     run and is nan.
     """
     vdd = columns["vdd"]
-    clk_falls = falling_crossings(time, columns["clk"], CLK_LEVEL * vdd)
-    b2e_falls = falling_crossings(time, columns["b2e"], B2E_LEVEL * vdd)
+    clk_falls = falls(time, columns["clk"], CLK_LEVEL * vdd)
+    b2e_falls = falls(time, columns["b2e"], B2E_LEVEL * vdd)
     end1 = instants(clk_falls, [clock_fall(n) for n in range(clocks)], TCLK / 4)
     end2 = instants(b2e_falls, [clock_rise(n + 1) for n in range(clocks - 1)], TCLK / 4)
     supply = np.interp(end1, time, vdd)

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from subvolt import spicerun
-from subvolt.int2_run import falling_crossings, instants, pwl
-from subvolt.wrdata import load_pairs
+from subvolt.int2_run import instants, pwl
+from subvolt.wrdata import falls, load_pairs
 
 TCLK = 1 / 1024
 FIRST_RISE = 1e-6
@@ -57,7 +57,7 @@ def level_sources(x2_mv):
 
 def read_run(path):
     """Columns p1e, x2, the twin's x2, dac, q and vdd of a wrdata file, each against its own time column."""
-    return load_pairs(path, ("p1e", "x2", "twin", "dac", "q", "vdd"), spicerun.SpiceError)
+    return load_pairs(path, ("p1e", "x2", "twin", "dac", "q", "vdd"), spicerun.SpiceError, spicerun.SpiceError)
 
 
 def decisions(time, columns, clocks):
@@ -81,7 +81,7 @@ def decisions(time, columns, clocks):
 def kick_at_decisions(time, columns, clocks):
     """x2 less its twin, in V, as p1e rises at each decision."""
     p1e = columns["p1e"]
-    rises = falling_crossings(time, -p1e, -0.5 * columns["vdd"])
+    rises = falls(time, -p1e, -0.5 * columns["vdd"])
     at = instants(rises, [clock_rise(k) for k in range(clocks)], TCLK / 4)
     return np.interp(at, time, columns["x2"]) - np.interp(at, time, columns["twin"])
 

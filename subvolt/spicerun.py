@@ -1,7 +1,7 @@
 import os
-import sys
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
