@@ -20,6 +20,9 @@ vinn sn 0 pwl(0 {vdd/2} 2.685547m {vdd/2} 2.686547m {vdd/2*(1-uh/100)} 8.544922m
 + 27.100609m {vdd/2} 33.935547m {vdd/2} 33.936547m {vdd/2*0.9})
 rinp sp vinp 100k
 rinn sn vinn 100k
+* held ideal here: the dac at vdd/2 and ideal 2 vdd gate pulses, so that the rows read int1's own step
+* and loss; the model's int1 run drives int1 with the dac cell in the loop's bit pattern and with
+* gates from the boosters, where the step differs (design review, findings 22 and 25)
 vdac dcm 0 {vdd/2}
 rdacp dcm dacp 10k
 rdacn dcm dacn 10k

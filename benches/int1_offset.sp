@@ -9,6 +9,10 @@ vbias vbp_s 0 0
 rbp vbp_s vbp 10k
 rdda vdd vdda 10
 
+* held ideal here: the dac at vdd/2 and ideal 2 vdd gate pulses, so that the rows read int1's own step
+* and loss; the model's int1 run drives int1 with the dac cell in the loop's bit pattern and with
+* gates from the boosters, where the step differs (design review, findings 22 and 25)
+
 * input and dac at the common mode
 vinp sp 0 {vdd/2*(1+vind_pct/100)}
 vinn sn 0 {vdd/2*(1-vind_pct/100)}
