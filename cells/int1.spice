@@ -65,9 +65,11 @@ xcfn16 sn cfn cap_cmim w=12.8u l=12.8u
 
 * held plate switch, phase 2
 * two in series because the held plate follows x1 and leaks about 9 times more at full swing
-* minimum length, not 1u: the short channel's higher threshold leaks 33 times less at ff_hot for
-* 3.6 times the on resistance, and the small gate puts 44 times less channel charge on the held
-* plate when b2 falls; 2u by 1u lost 5% of the state a clock at ff_hot and gained 0.5% at ss 0.44 v 0 c
+* l = 0.15u, near the kit's 0.13u minimum, not 1u: the short channel's higher threshold leaks 33 times
+* less at ff_hot for 3.6 times the on resistance, and the small gate puts 44 times less channel charge
+* on the held plate when b2 falls; 2u by 1u lost 5% of the state a clock at ff_hot and gained 0.5% at
+* ss 0.44 v 0 c. 0.13u would leak 1.5 times less again (161 against 242 pa for one device at 0.44 v,
+* ff 70 c, op of the device alone) and waits for the next drawing of int1
 xmfp1 cfp b2 cfpm vss sg13_lv_nmos w=0.3u l=0.15u
 xmfp2 cfpm b2 x1p vss sg13_lv_nmos w=0.3u l=0.15u
 xmfn1 cfn b2 cfnm vss sg13_lv_nmos w=0.3u l=0.15u

@@ -238,11 +238,13 @@ def characterise(folder, header=None, netlist=None):
     cpu = {"int1_cpu_s": seconds}
 
     text = header.read_text()
-    offsets = []
     for seed in SEEDS:
-        sample_header = folder / f"header_seed{seed}.spice"
-        sample_header.write_text(spicerun.mismatch_header(text, seed))
-        drift, cpu[f"int1_cpu_seed{seed}_s"] = run(folder, f"seed{seed}", staircase(OFFSET_STAIRCASE), sample_header, netlist)
+        (folder / f"header_seed{seed}.spice").write_text(spicerun.mismatch_header(text, seed))
+    drifts = spicerun.each(lambda seed: run(folder, f"seed{seed}", staircase(OFFSET_STAIRCASE),
+                                            folder / f"header_seed{seed}.spice", netlist), SEEDS)
+    offsets = []
+    for seed, (drift, seconds) in zip(SEEDS, drifts):
+        cpu[f"int1_cpu_seed{seed}_s"] = seconds
         offsets.append(fit_offset(drift["x1"], drift["u"], drift["v"], figures))
         figures[f"int1_offset_seed{seed}_pct"] = 100 * offsets[-1]
     figures["int1_offset_samples"] = offsets

@@ -173,13 +173,14 @@ def characterise(folder, header=None, netlist=None):
     cpu = {"int2_cpu_s": seconds}
 
     text = header.read_text()
-    offsets = []
     for seed in SEEDS:
-        sample = folder / f"seed{seed}"
-        sample.mkdir(parents=True, exist_ok=True)
-        (sample / "header.spice").write_text(spicerun.mismatch_header(text, seed))
-        drift, bits, cpu[f"int2_cpu_seed{seed}_s"] = simulate(
-            sample, np.zeros(STARTUP_CLOCKS + OFFSET_CLOCKS), sample / "header.spice", netlist)
+        (folder / f"seed{seed}").mkdir(parents=True, exist_ok=True)
+        (folder / f"seed{seed}" / "header.spice").write_text(spicerun.mismatch_header(text, seed))
+    drifts = spicerun.each(lambda seed: simulate(folder / f"seed{seed}", np.zeros(STARTUP_CLOCKS + OFFSET_CLOCKS),
+                                                 folder / f"seed{seed}" / "header.spice", netlist), SEEDS)
+    offsets = []
+    for seed, (drift, bits, seconds) in zip(SEEDS, drifts):
+        cpu[f"int2_cpu_seed{seed}_s"] = seconds
         offsets.append(offset_with(*fit_window(drift, bits, STARTUP_CLOCKS), fit))
         figures[f"int2_offset_seed{seed}"] = offsets[-1]
     figures["int2_offset_samples"] = offsets

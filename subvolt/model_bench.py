@@ -41,14 +41,17 @@ def block_parameters(folder):
     folder = Path(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    refused = None
-    try:
-        int1 = int1_loop.characterise(folder / "int1")
-    except int1_loop.FitRefused as error:
-        int1, refused = {**error.fit, "int1_offset_samples": []}, str(error)
-    int2 = int2_run.characterise(folder / "int2")
-    latch = latch_run.characterise(folder / "latch")
-    noise = noise_run.characterise(folder / "noise")
+
+    def characterise_int1(path):
+        try:
+            return int1_loop.characterise(path), None
+        except int1_loop.FitRefused as error:
+            return {**error.fit, "int1_offset_samples": []}, str(error)
+
+    # each block's runs at once: the bench's time is then its longest block's, not their sum
+    runs = {"int1": characterise_int1, "int2": int2_run.characterise, "latch": latch_run.characterise,
+            "noise": noise_run.characterise}
+    (int1, refused), int2, latch, noise = spicerun.each(lambda name: runs[name](folder / name), list(runs))
 
     p = model.Parameters(
         int1_gain=int1["int1_gain"], int1_leak=int1["int1_leak"], int1_leak3=int1["int1_leak3"],

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -61,6 +62,15 @@ def finish(running):
         reason = failures[0] if failures else f"exit code {code}"
         raise SpiceError(f"{name}: {reason}; see {path}")
     return text
+
+
+def each(work, items):
+    """work(item) for every item at once, each in a thread of its own, since each waits on an ngspice process;
+    the results in the items' order, and the first error raised again once all have ended."""
+    with ThreadPoolExecutor(max_workers=len(items)) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        wait(futures)
+    return [future.result() for future in futures]
 
 
 def run(folder, name, body, header, netlist):

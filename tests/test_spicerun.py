@@ -60,3 +60,21 @@ def test_a_deck_that_fails_raises(tmp_path):
     netlist.write_text("* empty\n")
     with pytest.raises(spicerun.SpiceError):
         spicerun.run(tmp_path / "run", "broken", "x1 a b nokit_cell\n.op\n", header, netlist)
+
+
+def test_each_keeps_order_and_raises_after_all_end():
+    import time
+
+    ended = []
+
+    def work(item):
+        time.sleep(0.05 * (3 - item))
+        ended.append(item)
+        if item == 1:
+            raise spicerun.SpiceError("run 1 failed")
+        return item * 10
+
+    assert spicerun.each(lambda item: item * 10, [3, 1, 2]) == [30, 10, 20]
+    with pytest.raises(spicerun.SpiceError, match="run 1"):
+        spicerun.each(work, [0, 1, 2])
+    assert sorted(ended) == [0, 1, 2]
