@@ -4,7 +4,7 @@ PYTHON ?= python3
 # put the venv first, so that the post scripts that signoff starts find its packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep clean
+.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep figures clean
 
 setup: $(VENV)/installed
 
@@ -76,6 +76,19 @@ DC_SWEEP_JOBS ?= 8
 
 dc-sweep: build/extracted/int1_merged.spice
 	signoff sim signoff/subvolt.toml main_dc --corner ss_cold --at vin_pct=$(DC_SWEEP) -j $(DC_SWEEP_JOBS) --out build/dc_sweep
+
+# the datasheet's plots: the model bench at each corner and int1_offset's mismatch samples at tt, about
+# 1,100 cpu s each, then the plots, which are committed; the dc sweep's plot draws its recorded table
+figures: build/extracted/int1_merged.spice
+	rm -rf build/figures
+	mkdir -p build/figures
+	status=0; pids=; for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/subvolt.toml model --corner $$corner --out build/figures/model_$$corner \
+	    >build/figures/model_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff sim signoff/subvolt.toml int1_offset --corner tt --samples 20 --out build/figures/int1_offset || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; cat build/figures/model_*.log; \
+	PYTHONPATH=. $(PYTHON) doc/figures/datasheet.py build/figures doc/figures || status=1; exit $$status
 
 clean:
 	rm -rf build
