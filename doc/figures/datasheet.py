@@ -49,9 +49,9 @@ def offset_samples(runs):
         raise SystemExit(f"datasheet: no {path}")
     with path.open() as handle:
         values = [float(row["value"]) for row in csv.DictReader(handle)
-                  if row.get("figure") == "int1_offset.vos_pct" and row.get("sample", "0") not in ("", "0")]
+                  if row["row"] == "int1_offset" and re.fullmatch(r"tt sample \d+", row["where"])]
     if len(values) < 2:
-        raise SystemExit(f"datasheet: fewer than two mismatch samples of int1_offset.vos_pct in {path}")
+        raise SystemExit(f"datasheet: fewer than two mismatch samples of the row int1_offset in {path}")
     return np.array(values)
 
 
@@ -88,7 +88,7 @@ def draw_spectrum(out, p):
     axis.axvline(model.FCLK / (2 * model.OSR), color="k", ls=":", lw=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("level (dBFS, Hann)")
-    axis.set_title(f"Model at tt, -6 dBFS at 2 Hz, {model.RECORD_CLOCKS} clocks: SNDR {sndr:.1f} dB in 8 Hz")
+    axis.set_title(f"Model at tt, -6 dBFS at 2 Hz, {model.RECORD_CLOCKS} clocks\nSNDR {sndr:.2f} dB in 8 Hz", fontsize=10)
     axis.grid(alpha=0.3)
     save(figure, out / "spectrum.png", "the model with the parameters of the model bench at tt")
 
@@ -96,14 +96,17 @@ def draw_spectrum(out, p):
 def draw_inl(out, parameters):
     figure, axis = plt.subplots(figsize=SIZE)
     inputs = model.INL_INPUTS_PCT
+    # a refused fit does not describe int1, so its corner gets no curve
     for corner, (p, refused) in parameters.items():
+        if refused:
+            axis.plot([], [], " ", label=f"{corner}: INT1 fit refused, no INL")
+            continue
         outputs = model.dc_transfer(p, inputs)
         line = np.polyval(np.polyfit(inputs, outputs, 1), inputs)
-        label = f"{corner} (refused INT1 fit)" if refused else corner
-        axis.plot(inputs, outputs - line, "--" if refused else "-", marker="o", ms=2.5, label=label)
+        axis.plot(inputs, outputs - line, marker="o", ms=2.5, label=corner)
     axis.set_xlabel("input (% FS)")
     axis.set_ylabel("distance from least-squares line (% FS)")
-    axis.set_title("INL over +-70% FS, model")
+    axis.set_title("DC transfer less its least-squares line, model", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     save(figure, out / "inl.png", "the model with the parameters of the model bench at each corner")
