@@ -4,7 +4,7 @@ PYTHON ?= python3
 # put the venv first, so that the post scripts that signoff starts find its packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep clean
+.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep cic-flow clean
 
 setup: $(VENV)/installed
 
@@ -76,6 +76,10 @@ DC_SWEEP_JOBS ?= 8
 
 dc-sweep: build/extracted/int1_merged.spice
 	signoff sim signoff/subvolt.toml main_dc --corner ss_cold --at vin_pct=$(DC_SWEEP) -j $(DC_SWEEP_JOBS) --out build/dc_sweep
+
+# the decimator through the kit's stock openroad flow, by hand into build/cic_flow
+cic-flow:
+	SIGNOFF_DIR= $(PYTHON) -m subvolt.cic_flow
 
 clean:
 	rm -rf build
