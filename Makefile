@@ -4,7 +4,7 @@ PYTHON ?= python3
 # put the venv first, so that the post scripts that signoff starts find its packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep figures clean
+.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep figures cic-flow clean
 
 setup: $(VENV)/installed
 
@@ -89,6 +89,10 @@ figures: build/extracted/int1_merged.spice
 	signoff sim signoff/subvolt.toml int1_offset --corner tt --samples 20 --out build/figures/int1_offset || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; cat build/figures/model_*.log; \
 	PYTHONPATH=. $(PYTHON) doc/figures/datasheet.py build/figures doc/figures || status=1; exit $$status
+
+# the decimator through the kit's stock openroad flow, by hand into build/cic_flow
+cic-flow:
+	SIGNOFF_DIR= $(PYTHON) -m subvolt.cic_flow
 
 clean:
 	rm -rf build
