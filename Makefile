@@ -4,7 +4,7 @@ PYTHON ?= python3
 # put the venv first, so that the post scripts that signoff starts find its packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep clean
+.PHONY: setup layout extract layout-png test run signoff crossings mismatch dc-sweep en-cycle clean
 
 setup: $(VENV)/installed
 
@@ -76,6 +76,17 @@ DC_SWEEP_JOBS ?= 8
 
 dc-sweep: build/extracted/int1_merged.spice
 	signoff sim signoff/subvolt.toml main_dc --corner ss_cold --at vin_pct=$(DC_SWEEP) -j $(DC_SWEEP_JOBS) --out build/dc_sweep
+
+# mod_cycle once at each corner, outside ci: three bursts of 64 clocks with en falling once while clk
+# is high and once while it is low, about 20 cpu minutes a corner; the corners run as three jobs side
+# by side, whatever -j make was given; results in build/en_cycle/CORNER, recorded in doc/
+EN_CYCLE = tt ss_cold ff_hot
+
+en-cycle:
+	$(MAKE) -j3 $(addprefix en-cycle-,$(EN_CYCLE))
+
+en-cycle-%: build/extracted/int1_merged.spice
+	signoff sim signoff/subvolt.toml mod_cycle --corner $* --out build/en_cycle/$*
 
 clean:
 	rm -rf build

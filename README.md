@@ -69,7 +69,7 @@ The drawn INT1 passes DRC and LVS and its own row in `signoff run signoff/int1.t
 
 CI on that commit took 3,232 s on 8 cores with 20,479 CPU s in its child processes. It ended SIGNOFF PASS for int1 and SIGNOFF FAIL for subvolt, whose every spec failure was pending and whose only other failure was the planted INT2 fault: the model's rows fail at ss_cold without the fault, so signoff cannot count it as caught, and it now stands in the pending list (a hand run shows the fault taking the model's INL at tt from 0.0069% to 9.2% FS). The commit after it adds that pending row and these documents, and has not been through a whole CI run.
 
-The crossings of the supply and temperature ranges and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`); their results, failures too, are in Crossings and mismatch under `doc/` and were made on the schematic before INT1 was drawn. `make dc-sweep` runs mod_dc at ss_cold at every 5% FS from -70 to +70% FS; its results are in DC sweep at ss_cold under `doc/`.
+The crossings of the supply and temperature ranges and a longer mismatch sweep of INT1's offset are make targets outside CI (`make crossings`, `make mismatch`); their results, failures too, are in Crossings and mismatch under `doc/` and were made on the schematic before INT1 was drawn. `make dc-sweep` runs mod_dc at ss_cold at every 5% FS from -70 to +70% FS; its results are in DC sweep at ss_cold under `doc/`. `make en-cycle` runs mod_cycle, the modulator powered down twice and enabled again at 30% FS, at tt, ss_cold and ff_hot; its results are in En cycling under `doc/`.
 
 The model of errors and noise (`subvolt/model.py`) runs the CIFB loop clock by clock with parameters that the `model` bench fits at each corner from block runs in loop conditions: INT1 extracted with the dac in the ideal loop's bit pattern and its gates from the boosters, INT2, the latch, and .noise of each amplifier in its phase. Its figures, the agreement bench and the noise estimate are described in Model of errors and noise under `doc/`.
 
