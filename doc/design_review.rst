@@ -182,7 +182,7 @@ The plan was built and taken back out, as the failure note records: the review d
 Review of the corners landing
 -----------------------------
 
-The landing that closed the corners was read against its cells and benches, with hand copies of the int1_offset deck run at ss_cold and whole-modulator runs at further inputs (Subvolt Logger design review, Review of the corners landing). The rows below are the findings that the model landing takes up, numbered as there. Findings 23 to 25 and 27 belong to later work and are not handled here.
+The landing that closed the corners was read against its cells and benches, with hand copies of the int1_offset deck run at ss_cold and whole-modulator runs at further inputs (Subvolt Logger design review, Review of the corners landing). The rows below are the findings that the model and decimator landings take up, numbered as there. Findings 24 and 25 belong to later work on INT1's phase plan and are not handled here.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +203,11 @@ The landing that closed the corners was read against its cells and benches, with
      - serious
      - The model's INT1 run (benches/model_int1.sp) drives INT1 as the loop does: the dac cell at 0 or VDD in the ideal loop's bit pattern over DC inputs of 0, plus and minus 25, 50 and 70% FS, the switch gates from the header, phases and boosters on a host clock, x1 loaded by INT2, states up to 0.37 FS. The model takes INT1's gain, offset, leak (linear and cubic in the state) and settling memory per clock from a least-squares fit to that run.
      - model, every corner (CI of 97f6d63): at tt gain 0.9913, leak -0.103%, memory 0.0076, fit rms 8.1e-5 FS. In a run of the same INT1 deck at ss_cold with `signoff sim`, the step at zero input read +9.7% and +9.1% against C_S/C_F on clocks where the bit changes and -0.8% to +1.8% where it repeats, as the finding says
+   * - 23
+     - No bench shows the macro converting again after a power-down: mod_startup starts from a cold supply and mod_sleep reads only currents, and a run with en falling over 50 us stopped with "timestep too small" at the fall.
+     - minor
+     - mod_cycle runs the whole modulator at 30% FS through three bursts of 64 clocks, with en falling once while clk is high and once while it is low and rising again while clk is low, en and clk given 50 ns edges through 10 kOhm, outside CI as `make en-cycle`, since CI's time is over its aim. Every burst converted at every corner. The first deck stopped at tt as vdda collapsed after en fell, on a long step into the slow non-overlap edge that the falling supply made; break points every 2 us from each en fall to 100 us after the next enable fixed it (failure note mod_cycle stops as vdda collapses). A hand run at tt with en falling over 50 us still stops where the header's enable latch snaps (failure note En falling over 50 us stops the run at the enable latch; pending en-slow-fall); a fall over 5 us runs through. The datasheet's pin table states 50 ns for clk and en at every corner and 5 us for an en fall at tt.
+     - make en-cycle, recorded in En cycling: ones density 0.643, 0.661, 0.643 at tt, 0.643, 0.661, 0.661 at ss_cold and 0.661, 0.661, 0.643 at ff_hot, every later burst within one bit in 56 (3.57% FS) of the first
    * - 26
      - CI ran about 6 CPU hours in 55 minutes on 8 cores, and must fit 120 minutes on a machine of 2 cores.
      - serious
@@ -213,3 +218,8 @@ The landing that closed the corners was read against its cells and benches, with
      - serious
      - Cause found, no fix yet (failure note mod_dc stops at a late latch decision at ss_cold): the latch decides from x2 of about 0.23 mV, regenerates for 1 to 2 us into the b1 and b1e boost edges and INT2's transfer, 15 us after the rising clk edge, and Newton fails there on a step of about 110 ns, from which ngspice does not recover. A run at trtol 0.5 passed the case without shortening the steps in that window, and is not taken as a fix. A make target runs mod_dc at ss_cold at every 5% FS from -70 to +70% FS.
      - The failing case rerun on the corners landing's netlist and the drawn one; make dc-sweep, recorded in DC sweep at ss_cold under `doc/`
+   * - 27
+     - The README gave two pairs of CI times for one landing, and INT1's held-plate comment called l = 0.15 um the minimum length, where the kit's lv minimum is 0.13 um.
+     - minor
+     - The README is a short front page with one set of CI figures, from the CI run of the landing, named by its commit; the results and their sources are in the datasheet, and the history of each figure stays in the failure notes and this review. The held-plate comment says that 0.15 um was chosen near the minimum, and that an op of one 0.3 um device at ff, 0.44 V and 70 C leaks 161 pA at 0.13 um against 242 pA at 0.15 um, so the minimum would leak 1.5 times less again; the change waits for INT1's next drawing, since the drawn INT1 and its LVS follow the schematic.
+     - Reading the README and cells/int1.spice; the op run of the two lengths (one device, kit models at ff, not a bench of the project)

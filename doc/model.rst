@@ -154,7 +154,7 @@ Beyond tt no row compares them. Against CI's mod_dc figures of the drawn INT1 (C
 Cost
 ----
 
-In the CI run of 97f6d63 a model run took about 1,100 to 1,150 CPU s of ngspice's analysis time at tt and ff_hot: the INT1 run 373 to 439 s with its four seeds, the INT2 run 491 to 533 s with its seeds, the latch run 153 to 155 s and the noise run a few seconds. At ss_cold the INT1 seeds are not run once the fit is refused. The agreement bench's transistor runs cost 6.3 CPU s a clock at tt, with the other benches of CI beside them on the 8 cores.
+In the CI run of 97f6d63 a model run took about 1,100 to 1,150 CPU s of ngspice's analysis time at tt and ff_hot: the INT1 run 373 to 439 s with its four seeds, the INT2 run 491 to 533 s with its seeds, the latch run 153 to 155 s and the noise run a few seconds. The bench runs the four blocks at once, and each block's mismatch seeds at once after its nominal run, so that its time is that of its longest chain (an INT2 or INT1 nominal run and one seed) rather than the sum; the CPU seconds are the same. At ss_cold the INT1 seeds are not run once the fit is refused. The agreement bench's transistor runs cost 6.3 CPU s a clock at tt, with the other benches of CI beside them on the 8 cores.
 
 Planted fault
 -------------
