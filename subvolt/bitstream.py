@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from subvolt.figures import print_figures
 from subvolt.wrdata import load_pairs
 
 OSR = 64
@@ -100,14 +101,7 @@ def main(argv=None):
         print("usage: python3 -m subvolt.bitstream dc|sine [waveform]", file=sys.stderr)
         return 2
     path = argv[1] if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "bitstream.txt"
-    try:
-        figures = (dc_figures if argv[0] == "dc" else sine_figures)(path)
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return print_figures(lambda: (dc_figures if argv[0] == "dc" else sine_figures)(path), (OSError, ValueError))
 
 
 if __name__ == "__main__":

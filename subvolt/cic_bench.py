@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from subvolt.figures import print_figures
+
 RTL = ("rtl/cic3.sv",)
 
 # figure, top, bench source, miss line (its group, where it has one, is the miss's weight), the
@@ -87,14 +89,7 @@ def cic_bench(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/cic_bench"))
-    try:
-        figures = cic_bench(folder)
-    except (BenchError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return print_figures(lambda: cic_bench(folder), (BenchError, OSError))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from subvolt.figures import print_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "cic3" / "config.mk"
 STAGE = Path("ihp-sg13g2") / "cic3" / "base"
@@ -97,15 +99,12 @@ def figures(work):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cic_flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    try:
+
+    def flow_figures():
         run_flow(work)
-        found = figures(work)
-    except (FlowError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    return 0
+        return figures(work)
+
+    return print_figures(flow_figures, (FlowError, OSError, ValueError), digits=10)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from subvolt.bitstream import decide_bits, peak
+from subvolt.figures import print_figures
 from subvolt.wrdata import falls, load_pairs
 
 STARTUP_CLOCKS = 8
@@ -114,14 +115,7 @@ def main(argv=None):
         print("usage: python3 -m subvolt.cycle [waveform]", file=sys.stderr)
         return 2
     path = argv[0] if argv else Path(os.environ.get("SIGNOFF_DIR", ".")) / "cycle.txt"
-    try:
-        figures = cycle_figures(path)
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return print_figures(lambda: cycle_figures(path), (OSError, ValueError))
 
 
 if __name__ == "__main__":
