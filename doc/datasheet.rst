@@ -87,14 +87,14 @@ Pins
      - vdd
      - VDD logic
      - 1.024 kHz, 50% duty
-     - about 10 fF of gates
+     - five gates of the header's always-on logic, 0.41 um2 in all
      - 50 ns through 10 kOhm and 0.5 pF, at every corner
    * - en
      - in
      - vdd
      - VDD logic
      - high runs, low powers down
-     - about 5 fF of gates
+     - three gates of the header's always-on logic, 0.19 um2 in all
      - 50 ns through 10 kOhm and 0.5 pF, at every corner; a fall of 5 us at tt (a fall over 50 us stopped the simulation, pending)
    * - bs
      - out
