@@ -155,7 +155,7 @@ Operating conditions
 Results
 -------
 
-Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of this landing on a clean clone. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
+Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit eafea11 on a clean clone. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
 
 The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passives) and ff_hot (ff, 0.44 V, 70 C, bcs passives). A row bounded at tt alone is run at tt alone, as the specification bounds it.
 
@@ -509,7 +509,7 @@ cic3 is a third-order CIC with decimation 64 in synthesisable SystemVerilog (rtl
 
 Timing: a word is formed on every 64th falling edge after en rises and appears on data at that edge. The first two words span clocks from before en rose and are not flagged; valid first rises with the third word, 192 clocks (187.5 ms) after en rises, then once every 64 clocks (62.5 ms). A burst therefore needs 192 clocks before its first word. That word's kernel spans clocks 3 to 192 of the burst and weighs the 8 start-up clocks by 56 parts in 262,144 in all (0.02%), so a start-up bit moves it by 0.04% FS at most.
 
-The decimator's figures come from the `cic_bench` and `cic_flow` benches in the CI run of this landing on a clean clone.
+The decimator's figures come from the `cic_bench` and `cic_flow` benches in the CI run of commit eafea11 on a clean clone.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ Block diagram
 Results
 -------
 
-The figures below are from `signoff run signoff/subvolt.toml` in the CI run of this landing on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
+The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit eafea11 on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures below are from `signoff run signoff/subvolt.toml` in the CI run of t
 | Decimator bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Decimator route violations, setup and hold slack (ns) | 0, 0 or more | 0, 438,273, 0.116 | | | stock OpenROAD flow, slow and fast corners |
 
-The last CI run on record, of commit 48b6c01, took 3,964 s on 8 cores with 25,598 CPU s in its child processes.
+The CI run of commit eafea11 took 5,272 s on 8 cores with 26,676 CPU s in its child processes, on a machine that was running hand simulations beside it; alone, the CI of 97f6d63 took 3,232 s with 20,479 CPU s.
 
 Tools
 -----
