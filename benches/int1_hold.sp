@@ -1,68 +1,52 @@
-int1 block, held state and step against the state
+int1 block in loop conditions, states held near +0.375 and -0.375 fs
 .param tclk=976.5625u
-.param tr=1u
-.param uh=52
 
-* supplies
+* supply, and the host's ground on the body bias pin
 vsup vdd 0 {vdd}
-vbias vbp_s 0 0
-rbp vbp_s vbp 10k
-rdda vdd vdda 10
+vbias vbp 0 0
 
-* input steps, each changed in the middle of the phase 2 before the clock that takes it:
-* six clocks at +uh build about +0.39 fs, seven hold, twelve at -uh reach -0.39 fs, seven
-* hold, then three steps at 10% fs from the negative state
-vinp sp 0 pwl(0 {vdd/2} 2.685547m {vdd/2} 2.686547m {vdd/2*(1+uh/100)} 8.544922m {vdd/2*(1+uh/100)}
-+ 8.545922m {vdd/2} 15.380859m {vdd/2} 15.381859m {vdd/2*(1-uh/100)} 27.099609m {vdd/2*(1-uh/100)}
-+ 27.100609m {vdd/2} 33.935547m {vdd/2} 33.936547m {vdd/2*1.1})
-vinn sn 0 pwl(0 {vdd/2} 2.685547m {vdd/2} 2.686547m {vdd/2*(1-uh/100)} 8.544922m {vdd/2*(1-uh/100)}
-+ 8.545922m {vdd/2} 15.380859m {vdd/2} 15.381859m {vdd/2*(1+uh/100)} 27.099609m {vdd/2*(1+uh/100)}
-+ 27.100609m {vdd/2} 33.935547m {vdd/2} 33.936547m {vdd/2*0.9})
-rinp sp vinp 100k
-rinn sn vinn 100k
-* held ideal here: the dac at vdd/2 and ideal 2 vdd gate pulses, so that the rows read int1's own step
-* and loss; the model's int1 run drives int1 with the dac cell in the loop's bit pattern and with
-* gates from the boosters, where the step differs (design review, findings 22 and 25)
-vdac dcm 0 {vdd/2}
-rdacp dcm dacp 10k
-rdacn dcm dacn 10k
+* host clk and en, header, phases and boosters as the top cell wires them
+.include benches/loop_gates.inc
 
-* phases from the bench: phase 1 while the pulse is high
-.include benches/phases_ideal.inc
+* inputs, bits and stop time
+* zero input throughout: four clocks from enable with the ideal loop's bits, three of v = -1 build
+* the loop's peak of +0.375 fs, six of alternating bits hold it, six of v = +1 take x1 to -0.375 fs,
+* and six more of alternating bits hold that
+.include benches/int1_hold_sources.inc
+.csparam stop = {stop}
 
-* vinv from its own cell
+* inputs through 100 kohm and 0.5 pf of wiring
+.include benches/inputs.inc
+
+* bits in place of the latch
+* q and qb follow the given bits, not a latch, so that x1 reaches and keeps the held states whatever
+* int1's offset and errors; each edge comes 10 us into phase 1 and takes 300 ns
+rq q_s q 10k
+rqb qb_s qb 10k
+
+* switch reference
 xvi vinv vdda 0 vbp vinv
 
 xdut vinp vinn dacp dacn x1p x1n h1p h1p h1n h1n a1cm a1cm a2cm a2cm vinv b1 b1e b2 g1n g2n vdd vdda 0 vbp int1
 
-* int2 sampling load
+* int2 as the load of x1 and of the dac
 * hold int2's summing nodes and a3's inputs at vinv: its input then loads x1 as in the loop,
 * while a3 integrates nothing; left free, a3 ran into its rails and rang (a3's common-mode ring)
-xload x1p x1n dcm dcm x2p x2n vinv vinv vinv vinv a3cm a3cm vinv b1 b2 b2e g1n vdd vdda 0 vbp int2
+xload x1p x1n dacp dacn x2p x2n vinv vinv vinv vinv a3cm a3cm vinv b1 b2 b2e g1n vdd vdda 0 vbp int2
 
-.save v(x1p) v(x1n) v(vdd)
+* dac, and the host's load on bs
+xd q qb ena dacp dacn bs vdd 0 dac
+cbs bs 0 5f
+
+* truncation bound of the modulator decks, behind the same 50 ns clk and en edges
+.options trtol=1
+
+.save v(x1p) v(x1n) v(vinp) v(vinn) v(dacp) v(dacn) v(b2e) v(vdd) v(h1p) v(h1n) v(b1e)
 .control
-tran 10u 37.11m
-
-* x1 after the transfer of clock k, read at (k+1) tclk - 15 us, while b2e is still high: int2
-* takes its sample when b2e falls, and once b2 falls the loop is open and x1 runs freely
-let x1d = v(x1p)-v(x1n)
-meas tran xa find x1d at=9.7506m
-meas tran xb find x1d at=15.6100m
-meas tran xc find x1d at=28.3053m
-meas tran xd find x1d at=34.1647m
-meas tran xe find x1d at=37.0944m
-let vd = v(vdd)[0]
-
-.include benches/hold.inc
-if hold_ok
-  echo "state_pct = $&state_pct"
-  echo "state_neg_pct = $&state_neg_pct"
-  echo "leak_pct = $&leak_pct"
-  echo "step_hi_err_pct = $&step_hi_err_pct"
-else
-  echo "error: the two held states are not of opposite sign, or x1 lies outside the supply"
-  quit 1
-end
+tran 10u $&stop 0 50u
+set wr_singlescale
+set wr_vecnames
+wrdata int1_hold.txt v(x1p) v(x1n) v(vinp) v(vinn) v(dacp) v(dacn) v(b2e) v(vdd) v(h1p) v(h1n) v(b1e)
+rusage all
 .endc
 .end

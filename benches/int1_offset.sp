@@ -1,40 +1,50 @@
-int1 block, drift per clock at zero input, then the step at 10% fs
+int1 block in loop conditions, drift at zero input, then the step at 10% fs
 .param tclk=976.5625u
-.param vind_pct=0
-.param tr=1u
 
-* supplies
+* supply, and the host's ground on the body bias pin
 vsup vdd 0 {vdd}
-vbias vbp_s 0 0
-rbp vbp_s vbp 10k
-rdda vdd vdda 10
+vbias vbp 0 0
 
-* held ideal here: the dac at vdd/2 and ideal 2 vdd gate pulses, so that the rows read int1's own step
-* and loss; the model's int1 run drives int1 with the dac cell in the loop's bit pattern and with
-* gates from the boosters, where the step differs (design review, findings 22 and 25)
+* host clk and en, header, phases and boosters as the top cell wires them
+.include benches/loop_gates.inc
 
-* input and dac at the common mode
-vinp sp 0 {vdd/2*(1+vind_pct/100)}
-vinn sn 0 {vdd/2*(1-vind_pct/100)}
-rinp sp vinp 100k
-rinn sn vinn 100k
-vdac dcm 0 {vdd/2}
-rdacp dcm dacp 10k
-rdacn dcm dacn 10k
+* staircase, the ideal loop's bits and stop time
+* four clocks from enable, six at zero input, seven at 10% fs
+.include benches/int1_offset_sources.inc
+.csparam stop = {stop}
 
-* phases from the bench: phase 1 while the pulse is high
-.include benches/phases_ideal.inc
+* inputs through 100 kohm and 0.5 pf of wiring
+.include benches/inputs.inc
 
-* vinv from its own cell
+* bits in place of the latch
+* q and qb follow the ideal loop's bits, not a latch, so that x1 runs through the loop's own states
+* whatever int1's offset and errors; each edge comes 10 us into phase 1 and takes 300 ns
+rq q_s q 10k
+rqb qb_s qb 10k
+
+* switch reference
 xvi vinv vdda 0 vbp vinv
 
 xdut vinp vinn dacp dacn x1p x1n h1p h1p h1n h1n a1cm a1cm a2cm a2cm vinv b1 b1e b2 g1n g2n vdd vdda 0 vbp int1
 
-* int2 sampling load
+* int2 as the load of x1 and of the dac
 * hold int2's summing nodes and a3's inputs at vinv: its input then loads x1 as in the loop,
 * while a3 integrates nothing; left free, a3 ran into its rails and rang (a3's common-mode ring)
-xload x1p x1n dcm dcm x2p x2n vinv vinv vinv vinv a3cm a3cm vinv b1 b2 b2e g1n vdd vdda 0 vbp int2
+xload x1p x1n dacp dacn x2p x2n vinv vinv vinv vinv a3cm a3cm vinv b1 b2 b2e g1n vdd vdda 0 vbp int2
 
-* drift at zero input and step at 10% fs, read before b2e falls
-.include benches/int1_step.inc
+* dac, and the host's load on bs
+xd q qb ena dacp dacn bs vdd 0 dac
+cbs bs 0 5f
+
+* truncation bound of the modulator decks, behind the same 50 ns clk and en edges
+.options trtol=1
+
+.save v(x1p) v(x1n) v(vinp) v(vinn) v(dacp) v(dacn) v(b2e) v(vdd)
+.control
+tran 10u $&stop 0 50u
+set wr_singlescale
+set wr_vecnames
+wrdata int1_offset.txt v(x1p) v(x1n) v(vinp) v(vinn) v(dacp) v(dacn) v(b2e) v(vdd)
+rusage all
+.endc
 .end

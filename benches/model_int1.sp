@@ -4,14 +4,6 @@
 vsup vdd 0 {vdd}
 vbias vbp 0 0
 
-* host clock and enable, 50 ns edges through 10 kohm and 0.5 pf of wiring
-vclk clk_s 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
-rclk clk_s clk 10k
-cclk clk 0 0.5p
-ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
-ren en_s en 10k
-cen en 0 0.5p
-
 * staircase, bits and stop time, written for each run
 .include int1_loop_sources.inc
 .csparam stop = {stop}
@@ -29,21 +21,8 @@ cinn vinn 0 0.5p
 rq q_s q 10k
 rqb qb_s qb 10k
 
-* power-down, phases and boosters as the top cell wires them
-xhdr en clk vdda ena ckg slp vdd 0 header
-xph ckg p1 p1e p2 p2e p1n p2n g1n g2n ena vdda vdd 0 vbp phases
-xb1 p1 b1 slp vdda 0 vbp booster
-xb1e p1e b1e slp vdda 0 vbp booster
-xb2 p2 b2 slp vdda 0 vbp booster
-xb2e p2e b2e slp vdda 0 vbp booster
-
-* latch's gate load on its phase lines
-.include benches/boosted.inc
-xg1 p1 vdda 0 vbp gateload
-xg1e p1e vdda 0 vbp gateload
-xg2 p2 vdda 0 vbp gateload
-xg1n p1n vdda 0 vbp gateload
-xg2n p2n vdda 0 vbp gateload
+* host clk and en, header, phases and boosters as the top cell wires them
+.include benches/loop_gates.inc
 
 * switch reference
 xvi vinv vdda 0 vbp vinv

@@ -182,7 +182,7 @@ The plan was built and taken back out, as the failure note records: the review d
 Review of the corners landing
 -----------------------------
 
-The landing that closed the corners was read against its cells and benches, with hand copies of the int1_offset deck run at ss_cold and whole-modulator runs at further inputs (Subvolt Logger design review, Review of the corners landing). The rows below are the findings that the model and decimator landings take up, numbered as there. Findings 24 and 25 belong to later work on INT1's phase plan and are not handled here.
+The landing that closed the corners was read against its cells and benches, with hand copies of the int1_offset deck run at ss_cold and whole-modulator runs at further inputs (Subvolt Logger design review, Review of the corners landing). The rows below are the findings that the model and decimator landings take up, numbered as there. Finding 24 belongs to later work on INT1's phase plan and is not handled here. Finding 25, that the INT1 block benches drove the switch gates with ideal pulses of 0 to 2 VDD where the boosters give about 1.6 VDD at the end of a phase at ff_hot, is handled with finding 22 in its row.
 
 .. list-table::
    :header-rows: 1
@@ -197,12 +197,12 @@ The landing that closed the corners was read against its cells and benches, with
      - At ss_cold INT1 does not store its offsets within phase 1: A2's reset carries the state through C_T and C_C onto A1's shorted node, whose residue on C_H becomes a summing-node error in the next phase 2, a loss of about 0.94% of the state a clock.
      - serious
      - Found and left to its own work, which changes INT1's phase plan after a review. The model's INT1 run in loop conditions shows the same at ss_cold: the summing node is still 1.7 and -7.9 mV off when b2e falls, and the per-clock model leaves 4.85e-3 FS rms a clock against its bound of 1e-3 FS, so the model refuses INT1's fit there and gives no INL or SNDR at ss_cold.
-     - model at ss_cold (int1_fit_rms, printed with the refused fit's figures); int1_step and int1_leak, pending
+     - model at ss_cold (int1_fit_rms, printed with the refused fit's figures); int1_step and int1_leak, pending. int1_hold prints the residue on C_H at the end of b1e as a share of the state (residue_pct, no row yet): A1's differential input 2 us before b1e falls, in a clock of each held state, differenced between the two states and divided by the difference of x1 at the end of the phase 2 before. `signoff sim`, INT1 extracted: 10.5% at ss_cold, under 1e-5% at tt and ff_hot
    * - 22
      - The INT1 benches hold the dac at VDD/2, so C_S moves by 0.1 VDD at most in phase 2, three to seventeen times less than in the loop, and the error depends on the previous clock.
      - serious
-     - The model's INT1 run (benches/model_int1.sp) drives INT1 as the loop does: the dac cell at 0 or VDD in the ideal loop's bit pattern over DC inputs of 0, plus and minus 25, 50 and 70% FS, the switch gates from the header, phases and boosters on a host clock, x1 loaded by INT2, states up to 0.37 FS. The model takes INT1's gain, offset, leak (linear and cubic in the state) and settling memory per clock from a least-squares fit to that run.
-     - model, every corner (CI of 97f6d63): at tt gain 0.9913, leak -0.103%, memory 0.0076, fit rms 8.1e-5 FS. In a run of the same INT1 deck at ss_cold with `signoff sim`, the step at zero input read +9.7% and +9.1% against C_S/C_F on clocks where the bit changes and -0.8% to +1.8% where it repeats, as the finding says
+     - The model's INT1 run drives INT1 as the loop does: the dac cell at 0 or VDD in the ideal loop's bit pattern over DC inputs of 0, plus and minus 25, 50 and 70% FS, the switch gates from the header, phases and boosters on a host clock, x1 loaded by INT2, states up to 0.37 FS. The model takes INT1's gain, offset, leak (linear and cubic in the state) and settling memory per clock from a least-squares fit to that run. The block benches int1_offset and int1_hold now drive INT1 in the same way, through one include that wires the host clock and enable, the header, the phases and the boosters for all three decks (finding 25). int1_offset runs four clocks from enable, six at zero input with the ideal loop's bits and seven at 10% FS: vos_pct is x1's drift over one period of the four bits at zero input referred through C_S/C_F, and step_err_pct the slope of a straight-line fit of x1's change per clock against C_S/C_F times (u - v) over the last six clocks at 10% FS, less one; the clocks on either side of the input step are left out. int1_hold builds the ideal loop's peak of 0.375 FS of either sign with bits of one sign at zero input and holds each for six clocks with alternating bits, whose ideal sum is zero; leak_pct is the difference of the two holds' mean drifts over the difference of their mean states, which cancels the offset's drift. x1 is read when b2e falls, where INT2 samples it.
+     - model, every corner (CI of 97f6d63): at tt gain 0.9913, leak -0.103%, memory 0.0076, fit rms 8.1e-5 FS. In a run of the same INT1 deck at ss_cold with `signoff sim`, the step at zero input read +9.7% and +9.1% against C_S/C_F on clocks where the bit changes and -0.8% to +1.8% where it repeats, as the finding says. int1_offset and int1_hold with `signoff sim`, samples 0, INT1 extracted, at tt, ss_cold and ff_hot: step_err_pct -0.89%, +3.61% and -1.28%, leak_pct -0.208%, 1.52% and 0.272%, vos_pct +0.0030%, -0.215% and -0.018% FS; with the dac at VDD/2 and ideal gates the same netlist read +0.89%, -12.28% and -1.81%, -0.105%, 1.45% and 0.387%, and -0.025%, +0.0077% and -0.038% FS. Steps on clocks where the bit changes read 1.6 to 2.3% low at tt and ff_hot against 0 to 0.5% low where it repeats, and 6.4 to 9.7% high at ss_cold. At ss_cold the zero-input drift is about what a leak of 1.5% a clock gives on the window's mean state of 0.017 FS (0.20% FS), a mean that those larger steps leave
    * - 23
      - No bench shows the macro converting again after a power-down: mod_startup starts from a cold supply and mod_sleep reads only currents, and a run with en falling over 50 us stopped with "timestep too small" at the fall.
      - minor

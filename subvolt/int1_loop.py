@@ -89,15 +89,15 @@ def sources(u, bits):
     return "\n".join(lines) + "\n"
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     """wrdata's table with one time column and the vector names on its first line, as a dict by name."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} was not written")
     with open(path) as handle:
         names = handle.readline().split()
-        if not names or names[0] != "time" or sorted(names[1:]) != sorted(COLUMNS):
-            raise BenchError(f"{path} holds {names}, not time and {', '.join(COLUMNS)}")
+        if not names or names[0] != "time" or sorted(names[1:]) != sorted(columns):
+            raise BenchError(f"{path} holds {names}, not time and {', '.join(columns)}")
         try:
             table = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
