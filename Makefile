@@ -54,7 +54,7 @@ signoff: build/extracted/int1_merged.spice
 # each block's shortest bench once at every crossing, mismatch left to the mismatch target;
 # results go to build/crossings/CORNER
 CROSSINGS = ss_hiv_cold ff_lowv_hot tt_lowv_hot tt_hiv_cold ss_bcs ff_wcs
-CROSSING_BENCHES = fdamp clocks header latch int1_offset int1_hold stability mod_startup
+CROSSING_BENCHES = fdamp clocks header latch int1_offset int1_gain int1_hold stability mod_startup
 
 # a missed row or a failed run at one corner does not stop the others; make fails at the end
 crossings: build/extracted/int1_merged.spice

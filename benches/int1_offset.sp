@@ -1,4 +1,4 @@
-int1 block in loop conditions, drift at zero input, then the step at 10% fs
+int1 block in loop conditions, drift at zero input
 .param tclk=976.5625u
 
 * supply, and the host's ground on the body bias pin
@@ -9,7 +9,7 @@ vbias vbp 0 0
 .include benches/loop_gates.inc
 
 * staircase, the ideal loop's bits and stop time
-* four clocks from enable, six at zero input, seven at 10% fs
+* four clocks from enable, six at zero input
 .include benches/int1_offset_sources.inc
 .csparam stop = {stop}
 

@@ -545,8 +545,6 @@ The self-checking bench compares every word with a direct convolution of the bit
 Pending rows
 ------------
 
-Every row below stands in the pending list, printed by each CI run with its best figure and reason.
-
 Every row below stands in the pending list (signoff/pending), which each CI run prints with its best figure and reason; none is signed off.
 
 .. list-table::

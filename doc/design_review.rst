@@ -182,7 +182,7 @@ The plan was built and taken back out, as the failure note records: the review d
 Review of the corners landing
 -----------------------------
 
-The landing that closed the corners was read against its cells and benches, with hand copies of the int1_offset deck run at ss_cold and whole-modulator runs at further inputs (Subvolt Logger design review, Review of the corners landing). The rows below are the findings that the model and decimator landings take up, numbered as there. Finding 24 belongs to later work on INT1's phase plan and is not handled here. Finding 25, that the INT1 block benches drove the switch gates with ideal pulses of 0 to 2 VDD where the boosters give about 1.6 VDD at the end of a phase at ff_hot, is handled with finding 22 in its row.
+The landing that closed the corners was read against its cells and benches, with hand copies of the int1_offset deck run at ss_cold and whole-modulator runs at further inputs (Subvolt Logger design review, Review of the corners landing). The rows below are the findings that the model, decimator and INT1 landings take up, numbered as there.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +196,8 @@ The landing that closed the corners was read against its cells and benches, with
    * - 21
      - At ss_cold INT1 does not store its offsets within phase 1: A2's reset carries the state through C_T and C_C onto A1's shorted node, whose residue on C_H becomes a summing-node error in the next phase 2, a loss of about 0.94% of the state a clock.
      - serious
-     - Found and left to its own work, which changes INT1's phase plan after a review. The model's INT1 run in loop conditions shows the same at ss_cold: the summing node is still 1.7 and -7.9 mV off when b2e falls, and the per-clock model leaves 4.85e-3 FS rms a clock against its bound of 1e-3 FS, so the model refuses INT1's fit there and gives no INL or SNDR at ss_cold.
-     - model at ss_cold (int1_fit_rms, printed with the refused fit's figures); int1_step and int1_leak, pending. int1_hold prints the residue on C_H at the end of b1e as a share of the state (residue_pct, no row yet): A1's differential input 2 us before b1e falls, in a clock of each held state, differenced between the two states and divided by the difference of x1 at the end of the phase 2 before. `signoff sim`, INT1 extracted: 10.5% at ss_cold, under 1e-5% at tt and ff_hot
+     - A phase-1 equalizer of A1's outputs and x1 was reviewed (Review of INT1's phase-1 equalizer, below), built, and taken back out: it removed the residue, but its additions to the phase generator stopped int1_offset at ss_cold in 7 to 11 of 20 mismatch samples (failure note INT1 phase-1 equalizer). The residue has a row of its own (int1_residue, finding 24). The model's INT1 run in loop conditions shows the same at ss_cold: the summing node is still 1.7 and -7.9 mV off when b2e falls, and the per-clock model leaves 4.85e-3 FS rms a clock against its bound of 1e-3 FS, so the model refuses INT1's fit there and gives no INL or SNDR at ss_cold.
+     - model at ss_cold (int1_fit_rms, printed with the refused fit's figures); int1_step and int1_leak, pending. int1_residue, pending: 10.5% of the state at ss_cold, under 1e-5% at tt and ff_hot (int1_hold, `signoff sim`, INT1 extracted); -0.00098% at ss_cold with the equalizer built
    * - 22
      - The INT1 benches hold the dac at VDD/2, so C_S moves by 0.1 VDD at most in phase 2, three to seventeen times less than in the loop, and the error depends on the previous clock.
      - serious
@@ -208,6 +208,16 @@ The landing that closed the corners was read against its cells and benches, with
      - minor
      - mod_cycle runs the whole modulator at 30% FS through three bursts of 64 clocks, with en falling once while clk is high and once while it is low and rising again while clk is low, en and clk given 50 ns edges through 10 kOhm, outside CI as `make en-cycle`, since CI's time is over its aim. Every burst converted at every corner. The first deck stopped at tt as vdda collapsed after en fell, on a long step into the slow non-overlap edge that the falling supply made; break points every 2 us from each en fall to 100 us after the next enable fixed it (failure note mod_cycle stops as vdda collapses). A hand run at tt with en falling over 50 us still stops where the header's enable latch snaps (failure note En falling over 50 us stops the run at the enable latch; pending en-slow-fall); a fall over 5 us runs through. The datasheet's pin table states 50 ns for clk and en at every corner and 5 us for an en fall at tt.
      - make en-cycle, recorded in En cycling: ones density 0.643, 0.661, 0.643 at tt, 0.643, 0.661, 0.661 at ss_cold and 0.661, 0.661, 0.643 at ff_hot, every later burst within one bit in 56 (3.57% FS) of the first
+   * - 24
+     - Phase 1 has no stability or settling figure: A1 and A2 settle as followers loaded by C_H, C_T and C_C, and their settling at ss_cold sets finding 21.
+     - minor
+     - int1_hold prints the residue on C_H at the end of b1e as a share of the state, residue_pct: A1's differential input 2 us before b1e falls, in the fifth clock of each held state, differenced between the two states, which cancels A1's offset, and divided by the difference of x1 at the end of the phase 2 before. The row int1_residue holds it within 0.1% at every corner, the architecture's budget.
+     - int1_hold at tt, ss_cold and ff_hot; int1_residue misses at ss_cold with 10.5% and stands pending
+   * - 25
+     - The INT1 benches drove the switch gates with ideal pulses of 0 to 2 VDD, where the boosters give about 1.6 VDD at the end of a phase at ff_hot.
+     - minor
+     - int1_offset and int1_hold take their gates from the header, phases and boosters on a host clock and enable, through the same include as the model's INT1 run (finding 22). signoff/int1.toml's int1_drawn bench, which lists only INT1 and its amplifier core as cells, keeps its ideal gates and its dac at VDD/2, and says so.
+     - int1_offset and int1_hold, every corner
    * - 26
      - CI ran about 6 CPU hours in 55 minutes on 8 cores, and must fit 120 minutes on a machine of 2 cores.
      - serious
@@ -223,3 +233,57 @@ The landing that closed the corners was read against its cells and benches, with
      - minor
      - The README is a short front page with one set of CI figures, from the CI run of the landing, named by its commit; the results and their sources are in the datasheet, and the history of each figure stays in the failure notes and this review. The held-plate comment says that 0.15 um was chosen near the minimum, and that an op of one 0.3 um device at ff, 0.44 V and 70 C leaks 161 pA at 0.13 um against 242 pA at 0.15 um, so the minimum would leak 1.5 times less again; the change waits for INT1's next drawing, since the drawn INT1 and its LVS follow the schematic.
      - Reading the README and cells/int1.spice; the op run of the two lengths (one device, kit models at ff, not a bench of the project)
+
+Review of INT1's phase-1 equalizer
+----------------------------------
+
+The phase-1 change of finding 21 was reviewed before it landed by one reviewer who had no part in it. The plan added a differential equalizer at the start of phase 1: one boosted nMOS from o1p to o1n and one from x1p to x1n, gate bq, high for a time D from the rise of phase 1, from a new tap pq of the phase generator and a fifth booster. While bq is high, the move that A2's reset makes on x1 goes into the switches instead of through C_T and C_C onto A1's shorted nodes and C_H. The reviewer read the specification, the architecture's int1 row, the findings 21 to 25, the notes on signoff, ngspice and the kit, the cells and the INT1 benches, and ran hand copies of int1_offset, int1_hold and stability with `signoff sim`, INT1 as schematic, the switch gates as the benches' ideal pulses, with inner nodes saved. The extracted INT1, real boosters and pq, the crossings, the loop-condition run and any whole-modulator run were not part of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Case
+     - Severity
+     - Result
+   * - Phase-1 residue at ss_cold
+     - none
+     - As built, C_H kept 10.8 to 11.3% of the state at the end of b1e; int1_offset's step read -20.29% and int1_hold a leak of 1.393% (ideal gates, samples 0). With equalizers of 0.3 um by 1 um and bq at 2 VDD for 40 us, x1 fell from 44.6 to 0.04 mV within 2 us of bq's rise, the residue on C_H was below 0.001% of states of 13 to 44 mV, the leak read 0.054% and the step -1.39%. Asked for a row for the residue at every corner.
+   * - Phase-2 settling at ss_cold
+     - minor
+     - x1 is still rebuilt from zero in each phase 2, with the summing node 0.06 to 0.14 mV off at the end; the step error is nearly the same from small states and from -0.39 FS (-1.39 and -1.19%), so it is mostly a gain. int1_step stays pending at ss_cold, its cause open.
+   * - ff_hot
+     - serious
+     - The plan leaves ff_hot as it was: step -1.47%, leak 0.350% with and without the equalizer, the held plate's loss (finding 12 of the review of the first circuits). Asked that the plan say so and that those rows stay pending.
+   * - Offsets still cancelled
+     - minor
+     - Under 20 mismatch samples at ss_cold the offset read -0.909 to +0.646% FS against 1.5%. C_H is cleared in every phase 1 and A1's offset stored again within b1e. Asked for the baseline under the same samples beside it.
+   * - bq overlapping b2
+     - none
+     - pq rises only after p1n falls, so bq rises after b1 and b1e, a non-overlap gap after b2. Asked that the clocks bench time bq's rise against b2's fall.
+   * - D and switch size
+     - minor
+     - bq at 1.6 VDD for 6 us read the same step and leak as 40 us at 2 VDD, an equalizing time constant of about 0.6 us at ss_cold; 4 us at tt and 1.1 us at ff_hot left no residue. A D of 40 us would need about 9 pF of delay capacitor.
+   * - Leakage of the off equalizers at ff_hot
+     - none
+     - +0.0004% a clock on the leak and -0.0014% on the step: both switches join nodes that the amplifiers drive in phase 2, never a held plate.
+   * - Active and sleep current
+     - none
+     - About 0.2 nA more at tt against 309 of 400 nA, by hand; the new cells sit on vdda behind the header, so sleep gains under 0.01 nA. Asked for mod_current and mod_sleep to be run.
+   * - Charge injection
+     - none
+     - 1.8 uV differential on x1 and o1 when bq falls at ss_cold, 0.1 uV 30 us later.
+   * - Start-up
+     - none
+     - pq is low while p1 is low, and an equalizer only forces a difference to zero, so nothing can latch. Asked that startup_boost include bq.
+   * - CPU cost of a clock
+     - serious
+     - About 20 devices more and a new burst of edges when bq falls, +20 to +35% a clock by hand, which could take ss_cold over the 8 s budget. Asked for the cost to be measured at the three corners before landing.
+   * - Phase margin
+     - none
+     - 51.906 against 51.908 degrees at ff_hot on the schematic with bq low; about 0.5 fF on o1.
+   * - bq's fall and the late latch decision
+     - minor
+     - With D near 6 us, bq would fall 13 to 14 us after clk rises at ss_cold, where mod_dc stopped on a late latch decision (finding 28). Asked for D of 20 us or more at ss_cold.
+
+The verdict was to build with these changes. The equalizer was built on them, with D from a third copy of the non-overlap cell (8.6 us at ss_cold, short of the 20 us asked for, since a slower cell of its own stopped the runs), bq's rise timed against b2's fall in the clocks bench and its level in startup_boost, and the residue's row. It removed the residue in loop conditions (-0.00098% of the state at ss_cold, INT1 extracted), but int1_offset stopped with "timestep too small" in 7 to 11 of its 20 mismatch samples at ss_cold, and it was taken back out (failure note INT1 phase-1 equalizer). The CPU cost of a clock and mod_current and mod_sleep were not run on it.

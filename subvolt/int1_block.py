@@ -12,10 +12,12 @@ BENCHES = Path(__file__).parents[1] / "benches"
 B1 = model.Parameters().b1
 
 # int1_offset: at zero input one clock for the memory term, one period of the ideal loop's four bits,
-# over which the drift is read, and one clock more; then 10% fs, whose first clock the step leaves out.
+# over which the drift is read, and one clock more. int1_gain runs the same clocks, then 10% fs, whose
+# first clock the step leaves out; only int1_offset runs under the mismatch samples, so it stops there.
 # leave out both clocks beside the input step: it comes in the middle of a phase 2, and at ss_cold,
 # where int1 still settles there, it moved x1 at that phase's end by 0.4 mv
-OFFSET_STAIRCASE = ((0.0, 6), (0.1, 7))
+OFFSET_STAIRCASE = ((0.0, 6),)
+GAIN_STAIRCASE = ((0.0, 6), (0.1, 7))
 OFFSET_CLOCKS = 4
 STEP_INPUT = 0.1
 
@@ -53,6 +55,12 @@ def offset_drive():
     return u, ideal_bits(u)
 
 
+def gain_drive():
+    """Input and bits of int1_gain, the settling clocks first: int1_offset's clocks, then the step."""
+    u = int1_loop.staircase(GAIN_STAIRCASE)
+    return u, ideal_bits(u)
+
+
 def hold_drive():
     """Input and bits of int1_hold, and the clocks of each hold counted from the first after the settling ones."""
     settle = np.zeros(int1_loop.SETTLING)
@@ -71,6 +79,7 @@ def sources_text(name, u, bits):
 
 def write_sources(folder=BENCHES):
     (Path(folder) / "int1_offset_sources.inc").write_text(sources_text("int1_offset", *offset_drive()))
+    (Path(folder) / "int1_gain_sources.inc").write_text(sources_text("int1_gain", *gain_drive()))
     u, bits, _ = hold_drive()
     (Path(folder) / "int1_hold_sources.inc").write_text(sources_text("int1_hold", u, bits))
 
@@ -164,9 +173,19 @@ def offset_figures(path):
     _, s = sampled(path, u, bits)
     x1, u, v = s["x1"], s["u"], s["v"]
     zero = np.flatnonzero(np.abs(u) < int1_loop.INPUT_TOLERANCE)[-OFFSET_CLOCKS - 1:-1]
-    step = np.flatnonzero(np.abs(u - STEP_INPUT) < int1_loop.INPUT_TOLERANCE)[1:]
     return {
         "vos_pct": 100 * zero_input_offset(x1[zero[0]:zero[-1] + 2], v[zero]),
+        "x1_peak_pct": 100 * float(np.max(np.abs(x1))),
+        "cpu_s": run_seconds(Path(path).parent),
+    }
+
+
+def gain_figures(path):
+    u, bits = gain_drive()
+    _, s = sampled(path, u, bits)
+    x1, u, v = s["x1"], s["u"], s["v"]
+    step = np.flatnonzero(np.abs(u - STEP_INPUT) < int1_loop.INPUT_TOLERANCE)[1:]
+    return {
         "step_err_pct": 100 * (step_gain(x1[step[0]:step[-1] + 2], u[step], v[step]) - 1),
         "x1_peak_pct": 100 * float(np.max(np.abs(x1))),
         "cpu_s": run_seconds(Path(path).parent),
@@ -199,11 +218,12 @@ def main(argv=None):
     if argv == ["sources"]:
         write_sources()
         return 0
-    if len(argv) not in (1, 2) or argv[0] not in ("offset", "hold"):
-        print("usage: python3 -m subvolt.int1_block sources|offset|hold [waveform]", file=sys.stderr)
+    computes = {"offset": offset_figures, "gain": gain_figures, "hold": hold_figures}
+    if len(argv) not in (1, 2) or argv[0] not in computes:
+        print("usage: python3 -m subvolt.int1_block sources|offset|gain|hold [waveform]", file=sys.stderr)
         return 2
     path = argv[1] if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / f"int1_{argv[0]}.txt"
-    compute = offset_figures if argv[0] == "offset" else hold_figures
+    compute = computes[argv[0]]
     return print_figures(lambda: compute(path), (OSError, ValueError, spicerun.SpiceError))
 
 

@@ -49,6 +49,12 @@ def offset_run(folder, **errors):
     return write_run(folder, "int1_offset.txt", waveform(states, u, 2.0 * bits - 1), int1_loop.COLUMNS)
 
 
+def gain_run(folder, **errors):
+    u, bits = int1_block.gain_drive()
+    states = run_int1(u, bits, **errors)
+    return write_run(folder, "int1_gain.txt", waveform(states, u, 2.0 * bits - 1), int1_loop.COLUMNS)
+
+
 def hold_run(folder, residue=0.0, a1_offset=0.0, **errors):
     u, bits, _ = int1_block.hold_drive()
     states = run_int1(u, bits, **errors)
@@ -56,11 +62,14 @@ def hold_run(folder, residue=0.0, a1_offset=0.0, **errors):
     return write_run(folder, "int1_hold.txt", wave, int1_block.HOLD_COLUMNS)
 
 
-def test_offset_drive_is_the_ideal_loops():
+def test_offset_and_gain_drives_are_the_ideal_loops():
     u, bits = int1_block.offset_drive()
-    assert list(u) == [0.0] * 10 + [0.1] * 7
+    assert list(u) == [0.0] * 10
     assert list(bits[:8]) == [1, 0, 0, 1, 1, 0, 0, 1]
-    _, ideal, _ = model.run_loop(u, model.Parameters())
+    gain_u, gain_bits = int1_block.gain_drive()
+    assert list(gain_u) == [0.0] * 10 + [0.1] * 7
+    assert list(gain_bits[:10]) == list(bits)
+    _, ideal, _ = model.run_loop(gain_u, model.Parameters())
     assert np.max(np.abs(ideal)) < 0.39
 
 
@@ -80,7 +89,7 @@ def test_hold_drive_reaches_and_keeps_0375_fs_of_either_sign():
 
 def test_committed_sources_are_the_generators(tmp_path):
     int1_block.write_sources(tmp_path)
-    for name in ("int1_offset_sources.inc", "int1_hold_sources.inc"):
+    for name in ("int1_offset_sources.inc", "int1_gain_sources.inc", "int1_hold_sources.inc"):
         assert (int1_block.BENCHES / name).read_text() == (tmp_path / name).read_text(), name
 
 
@@ -171,9 +180,20 @@ def test_offset_bench_figures_from_its_waveform(tmp_path):
     path = offset_run(tmp_path, gain=0.97, offset=0.005)
     figures = int1_block.offset_figures(path)
     assert figures["vos_pct"] == pytest.approx(100 * 0.97 * 0.005, abs=1e-6)
-    assert figures["step_err_pct"] == pytest.approx(-3.0, abs=1e-6)
+    assert "step_err_pct" not in figures
     assert figures["cpu_s"] == 87.5
     assert 10 < figures["x1_peak_pct"] < 39
+
+
+@pytest.mark.parametrize("gain", [0.97, 1.021])
+def test_gain_bench_figures_from_its_waveform(tmp_path, gain):
+    path = gain_run(tmp_path, gain=gain, offset=0.005)
+    figures = int1_block.gain_figures(path)
+    assert figures["step_err_pct"] == pytest.approx(100 * (gain - 1), abs=1e-6)
+    assert figures["cpu_s"] == 87.5
+    assert 10 < figures["x1_peak_pct"] < 39
+    with pytest.raises(int1_loop.BenchError):
+        int1_block.gain_figures(offset_run(tmp_path, gain=gain))
 
 
 def test_hold_bench_figures_from_its_waveform(tmp_path):
