@@ -8,7 +8,7 @@ The fdamp and latch runs were made on the netlist before the stability bench's b
 Crossings
 ---------
 
-Every run in this note predates the drawn INT1 and was made on its schematic with estimated wire loads and single capacitors. Since INT1 is drawn, `make crossings` simulates its extracted netlist, and the crossings have not been run again.
+Every run in the table below predates the drawn INT1 and was made on its schematic with estimated wire loads and single capacitors, with the INT1 benches of that landing, which held the dac at VDD/2 and drove ideal gates. Since INT1 is drawn, `make crossings` simulates its extracted netlist. Only the INT1 benches have been run again since, in loop conditions (INT1 in loop conditions, below).
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,52 @@ What failed, and why:
 - Before INT2's summing nodes were held at vinv, the hold bench did not finish within 30 minutes at ss and tt at 0.44 V and 0 C and at ss with bcs passives: A3, the amplifier of the bench's INT2 load, rang in its common-mode loop once its output ran toward the rails (failure note A3's common-mode loop rings with its outputs at the rails). The case stands in the pending list as a3-common-mode-ring.
 - The stability bench first stopped at ss, 0.44 V, 0 C in its first transient, that of the phases and boosters, with "timestep too small" on vbp at 0.2 ms. Since the bench takes the phases, boosters and gate loads from the same include as the clocks bench, it runs at every crossing, with booster levels of 1.91 VDD at the end of a phase at ss, 0.44 V, 0 C.
 - The header rows are from the power-down revision (8 um switch) and the header bench's present load, a copy of the modulator's active current that follows the corner by itself (failure note Header drop at ff_hot), run with `signoff sim sweeps/crossings.toml header`. That load was matched to mod_current only at tt, ss_cold and ff_hot. It draws 1.50 uA at ff, 0.36 V, 70 C and 1.39 uA at ff with wcs passives, where the drop misses as at ff_hot (header_drop), and the off leakage meets 1.5 nA at every crossing, 1.42 nA at the most. At tt at 0.36 V and 0.44 V and 27 C the drop is 4.75 and 5.51 mV and the off leakage 0.036 and 0.039 nA.
+
+INT1 in loop conditions
+-----------------------
+
+int1_offset, int1_gain and int1_hold drive INT1 as the loop does: the dac cell at 0 or VDD in the ideal loop's bits, the switch gates from the header, phases and boosters on a host clock, and INT2 as the load of x1 (design review, findings 22 and 25). They were run at every crossing on the netlist of commit c458a4e, INT1 extracted, by `signoff sim sweeps/crossings.toml int1_offset int1_gain int1_hold --corner CORNER --samples 0`, once at each corner without mismatch. The step is the gain of INT1's transfer per clock at 10% FS against C_S/C_F, the leak the share of a held state of about 0.375 FS lost in a clock, the residue what C_H keeps at the end of b1e as a share of the state, and the offset the drift at zero input referred to the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - int1_step (within 1%)
+     - int1_leak (within 0.25%)
+     - int1_residue (within 0.1%)
+     - offset, nominal (% FS)
+   * - ss, 0.44 V, 0 C
+     - -0.892
+     - -0.200
+     - -0.0109
+     - -0.0073
+   * - ff, 0.36 V, 70 C
+     - -2.34 (missed)
+     - 1.64 (missed)
+     - -1.2e-6
+     - -0.0199
+   * - tt, 0.36 V, 70 C
+     - -1.10 (missed)
+     - 0.0082
+     - 4.6e-5
+     - -0.0038
+   * - tt, 0.44 V, 0 C
+     - -0.863
+     - -0.219
+     - -1.1e-5
+     - +0.0043
+   * - ss, bcs passives
+     - -1.04 (missed)
+     - -0.224
+     - -0.0050
+     - -0.0028
+   * - ff, wcs passives
+     - -0.882
+     - -0.097
+     - 1.3e-5
+     - -0.0052
+
+The residue is met at every crossing; it misses only at ss_cold, with 10.5% of the state. The step misses at ff, 0.36 V, 70 C, where the held plate loses the most state in each phase 1 (design review finding 12, with a leak of 1.64%), and by 0.1% and 0.04% at tt, 0.36 V, 70 C and with bcs passives, where the steps on clocks whose bit changes read low as at tt. These runs took 62 to 306 CPU s for int1_offset, 120 to 434 s for int1_gain and 164 to 501 s for int1_hold, the most at ss, 0.44 V, 0 C.
 
 Mismatch
 --------
