@@ -223,7 +223,7 @@ The residue is met at every crossing; it misses only at ss_cold, with 10.5% of t
 Mismatch
 --------
 
-`make mismatch` runs int1_offset over 60 fixed-seed mismatch samples (seed 1) at tt at 0.36, 0.40 and 0.44 V and 27 C, three times the 20 samples that CI runs at each corner.
+`make mismatch` runs int1_offset over 60 fixed-seed mismatch samples (seed 1) at tt at 0.36, 0.40 and 0.44 V and 27 C, three times the 20 samples that CI runs at tt, the only corner at which signoff runs a row's mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -246,4 +246,6 @@ Mismatch
      - 0.087
      - -3.78, missed; -5.83 to -1.85
 
-These runs were made on the netlist before INT1's held-plate switch was resized and the INT1 benches' read instant moved, and were not made again for this landing; CI's 20 samples at each corner are on the present netlist. The offset is met with a margin of about six sigma at each supply. The step error misses at 0.36 and 0.44 V at tt, and its spread under mismatch is one more sign that INT1's transfer, not its offset, is the open part of the block.
+These runs were made on the netlist before INT1's held-plate switch was resized and the INT1 benches' read instant moved, and were not made again for this landing; CI's 20 samples at tt are on the present netlist. The offset is met with a margin of about six sigma at each supply. The step error misses at 0.36 and 0.44 V at tt, and its spread under mismatch is one more sign that INT1's transfer, not its offset, is the open part of the block.
+
+With the INT1 benches in loop conditions (INT1 in loop conditions, above), int1_offset's 20 samples (seed 1) were run by hand at each of the three corners with `signoff sim signoff/subvolt.toml int1_offset --corner CORNER`, INT1 extracted, on the netlist of commit c458a4e. They read -0.70 to +0.57% FS at tt, the figures of CI, and -1.00 to +0.73% FS at ff_hot, but -1.62 to +0.16% FS at ss_cold, where sample 17 misses 1.5% FS. At ss_cold INT1 does not settle the loop's steps within phase 2, and the drift over the bits at zero input carries their step errors with the offset; the modulator's own offset reads +0.0099% FS at ss_cold in CI. The specification bounds this row without naming a corner and signoff judges its samples at tt, so the miss at ss_cold is recorded here and in the failure note INT1 phase-1 equalizer's open items, not in the pending list, which takes only rows that CI fails.

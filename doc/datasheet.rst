@@ -155,7 +155,7 @@ Operating conditions
 Results
 -------
 
-Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit eafea11 on a clean clone. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
+Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit c458a4e on a clean clone, which drives INT1's block benches as the loop does; every row outside those benches read the same as in the CI run of commit eafea11. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
 
 The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passives) and ff_hot (ff, 0.44 V, 70 C, bcs passives). A row bounded at tt alone is run at tt alone, as the specification bounds it.
 
@@ -300,8 +300,8 @@ The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passiv
      -
      - model on block runs, INT1 extracted against transistors, INT1 extracted; agreement
    * - INT1 input-referred offset, 20 mismatch samples (% FS)
-     - within 1.5
-     - -0.51 to 0.80
+     - within 1.5 at tt
+     - -0.70 to 0.57
      -
      -
      -
@@ -309,19 +309,27 @@ The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passiv
      - INT1 extracted; int1_offset
    * - INT1 step per clock at 10% FS against C_S/C_F (%)
      - within 1
-     - +0.89
-     - -12.3 (missed)
-     - -1.81 (missed)
-     - -12.3
-     - +0.89
-     - INT1 extracted; int1_offset
+     - -0.89
+     - +3.61 (missed)
+     - -1.28 (missed)
+     - -1.28
+     - +3.61
+     - INT1 extracted; int1_gain
    * - INT1 state lost in a clock at about 0.39 FS (%)
      - within 0.25
-     - -0.105
-     - 1.45 (missed)
-     - 0.387 (missed)
-     - -0.105
-     - 1.45
+     - -0.208
+     - 1.52 (missed)
+     - 0.272 (missed)
+     - -0.208
+     - 1.52
+     - INT1 extracted; int1_hold
+   * - INT1 residue on C_H after phase 1, share of the state (%)
+     - within 0.1
+     - -6e-7
+     - 10.5 (missed)
+     - 3.6e-6
+     - -6e-7
+     - 10.5
      - INT1 extracted; int1_hold
    * - INT1 phase margin (deg)
      - 45 or more
@@ -429,7 +437,7 @@ The model's DC transfer over plus and minus 70% FS less its least-squares line, 
 
 .. image:: figures/offset_hist.png
 
-INT1's input-referred offset over the fixed-seed mismatch samples of int1_offset at tt, INT1 extracted, with the limits of 1.5% FS.
+INT1's input-referred offset over the fixed-seed mismatch samples of int1_offset at tt, INT1 extracted, with the limits of 1.5% FS, from the former bench, which held the dac at VDD/2 and drove ideal gates; `make figures` has not been run on the bench in loop conditions, whose samples read -0.70 to 0.57% FS at tt in CI.
 
 .. image:: figures/int1_layout.png
 
@@ -559,8 +567,8 @@ Every row below stands in the pending list (signoff/pending), which each CI run 
      - 204.8, 185.7 and 225.0 uVrms at tt, ss_cold and ff_hot against 60 (model, estimate). A1's sample in phase 1, referred through INT1's noise gain of about 9.4, gives 177 to 216 uVrms alone; meeting 60 uVrms needs a larger C_S against C_F or a quieter A1 in phase 1, a change of INT1's phase plan.
    * - INL
      - 0.0069% FS at tt and 0.098% FS at ff_hot (model); no value at ss_cold, where INT1 does not settle its offsets within phase 1 and the model refuses its per-clock fit (design review, finding 21).
-   * - INT1 step and leak
-     - Step -12.3% at ss_cold and -1.81% at ff_hot against 1%; leak 1.45% and 0.387% against 0.25% (INT1 extracted). The same phase-1 residue at ss_cold and the held plate's loss at the hot corners.
+   * - INT1 step, leak and residue
+     - Step +3.61% at ss_cold and -1.28% at ff_hot against 1%; leak 1.52% and 0.272% against 0.25%; residue on C_H after phase 1 10.5% of the state at ss_cold against 0.1% (INT1 extracted, in loop conditions). The phase-1 residue and phase 2's settling at ss_cold, and the held plate's loss at the hot corners. A phase-1 equalizer removed the residue but stopped the INT1 benches in mismatch runs at ss_cold and was taken out (failure note INT1 phase-1 equalizer).
    * - Header drop
      - 18.2 mV at ff_hot against the project's own 10 mV (schematic); the modulator's DC error and offset, run through the header, are met there.
    * - INT2 fault

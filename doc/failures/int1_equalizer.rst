@@ -20,4 +20,4 @@ The held-plate switches were also tried at the kit's minimum length of 0.13 um. 
 Fix
 ---
 
-None landed: INT1, the phase generator and the boosters are as before, and the rows int1_step, int1_leak and int1_residue stand in the pending list with their figures. The equalizer with the third non-overlap cell is the sixth recorded attempt at INT1's rows at ss_cold. Landing it needs the node of the stops in the mismatch samples found in a saved copy of a failing run, and the settling of phase 2 in loop conditions at ss_cold, which now sets both rows, needs a change of its own (more current in A1 and A2 at ss_cold, or a plan that keeps x1 through phase 1, as the failure note INT1 held output describes).
+None landed: INT1, the phase generator and the boosters are as before, and the rows int1_step, int1_leak and int1_residue stand in the pending list with their figures. The equalizer with the third non-overlap cell is the sixth recorded attempt at INT1's rows at ss_cold. Landing it needs the node of the stops in the mismatch samples found in a saved copy of a failing run, and the settling of phase 2 in loop conditions at ss_cold, which now sets both rows, needs a change of its own (more current in A1 and A2 at ss_cold, or a plan that keeps x1 through phase 1, as the failure note INT1 held output describes). The same settling shows in int1_offset's mismatch samples at ss_cold, run by hand in loop conditions without the equalizer: sample 17 reads -1.62% FS against 1.5% (Crossings and mismatch, Mismatch); CI judges the samples at tt, where they are met.

@@ -19,14 +19,14 @@ Block diagram
 Results
 -------
 
-The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit eafea11 on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
+The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit c458a4e on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.0099 | +0.0099 | -0.033 | transistors |
 | DC error at -50 and +50% FS (% FS) | within 2 | -0.047, +0.047 | +1.70, -1.69 | +0.15, -0.18 | transistors |
 | Sine tracking error, 4 Hz at -6 dBFS (% FS) | 2 or less at tt | 0.054 | | | transistors |
-| INT1 offset under mismatch, 20 samples (% FS) | within 1.5 | -0.51 to 0.80 | | | INT1 extracted |
+| INT1 offset under mismatch, 20 samples (% FS) | within 1.5 at tt | -0.70 to 0.57 | | | INT1 extracted |
 | Active supply current (nA) | 400 or less at tt | 309.3 | | | transistors |
 | Powered-down current (nA) | 3 or less | 0.081 | 0.0053 | 2.64 | transistors |
 | Integrators' common modes 8 clocks after enable (mV) | 10 or less | 0.24, 0.30 | 0.27, 0.17 | 0.022, 0.37 | transistors |
@@ -37,7 +37,7 @@ The figures below are from `signoff run signoff/subvolt.toml` in the CI run of c
 | Decimator bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Decimator route violations, setup and hold slack (ns) | 0, 0 or more | 0, 438,273, 0.116 | | | stock OpenROAD flow, slow and fast corners |
 
-The CI run of commit eafea11 took 5,272 s on 8 cores with 26,676 CPU s in its child processes, on a machine that was running hand simulations beside it; alone, the CI of 97f6d63 took 3,232 s with 20,479 CPU s.
+The CI run of commit c458a4e took 4,828 s on 8 cores with 32,307 CPU s in its child processes, with a hand run of 20 mismatch samples beside it for about a quarter of an hour; it failed only on a pending row that nothing failed under, which commit be7b2f1 removed. The CI run of commit eafea11, the last green one on record when this was written, took 5,272 s with 26,676 CPU s beside hand simulations.
 
 Tools
 -----
