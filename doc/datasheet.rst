@@ -574,7 +574,7 @@ Every row below stands in the pending list (signoff/pending), which each CI run 
    * - INT2 fault
      - The planted INT2 fault moves the model's INL at tt from 0.0069% to 9.2% FS, but cannot be counted as caught while the model's rows fail without it.
    * - Whole-modulator clock and CI time
-     - A whole-modulator clock costs 5.4 to 7.0 CPU s of ngspice's analysis time across the corners, within the plan's 8 s but over the 4 s that CI on a machine of 2 cores needs, and CI runs about 25,000 CPU s, over an hour on 8 cores and about 3.5 hours on 2 against a limit of 2.
+     - A whole-modulator clock costs 6.4 to 11.0 CPU s of ngspice's analysis time across the corners in the CI run of be7b2f1 (5.4 to 7.0 s in that of 97f6d63, with fewer runs beside it), over the plan's 8 s at tt and ss_cold and over the 4 s that CI on a machine of 2 cores needs; that CI took 4,322 s on 8 cores with 30,480 CPU s, over the hour here and about 4.2 hours on 2 cores against a limit of 2.
    * - mod_dc at ss_cold
      - A run at -20% FS stopped with 'timestep too small' at a late latch decision (DC sweep at ss_cold); cause found, no fix.
    * - Slow en fall

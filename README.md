@@ -37,7 +37,7 @@ The figures below are from `signoff run signoff/subvolt.toml` in the CI run of c
 | Decimator bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Decimator route violations, setup and hold slack (ns) | 0, 0 or more | 0, 438,273, 0.116 | | | stock OpenROAD flow, slow and fast corners |
 
-The CI run of commit c458a4e took 4,828 s on 8 cores with 32,307 CPU s in its child processes, with a hand run of 20 mismatch samples beside it for about a quarter of an hour; it failed only on a pending row that nothing failed under, which commit be7b2f1 removed. The CI run of commit eafea11, the last green one on record when this was written, took 5,272 s with 26,676 CPU s beside hand simulations.
+The CI run of commit be7b2f1 on a clean clone took 4,322 s on 8 cores with 30,480 CPU s in its child processes, alone on the machine, and passed or was open only on pending rows; its figures equal those of c458a4e in the table. A whole-modulator clock cost 6.4 to 11.0 CPU s across the corners in that run, against the 4 s that CI on 2 cores needs (pending cpu-clock and ci-time).
 
 Tools
 -----
