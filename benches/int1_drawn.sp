@@ -10,7 +10,7 @@ rbp vbp_s vbp 10k
 rdda vdd vdda 10
 
 * held ideal here: the dac at vdd/2 and ideal 2 vdd gate pulses, since the drawn cell's configuration
-* builds int1 and its amplifier core only; int1_offset and int1_hold drive it as the loop does
+* builds int1 and its amplifier core only; int1_offset, int1_gain and int1_hold drive it as the loop does
 * input and dac at the common mode
 vinp sp 0 {vdd/2*(1+vind_pct/100)}
 vinn sn 0 {vdd/2*(1-vind_pct/100)}

@@ -216,8 +216,8 @@ The landing that closed the corners was read against its cells and benches, with
    * - 25
      - The INT1 benches drove the switch gates with ideal pulses of 0 to 2 VDD, where the boosters give about 1.6 VDD at the end of a phase at ff_hot.
      - minor
-     - int1_offset and int1_hold take their gates from the header, phases and boosters on a host clock and enable, through the same include as the model's INT1 run (finding 22). signoff/int1.toml's int1_drawn bench, which lists only INT1 and its amplifier core as cells, keeps its ideal gates and its dac at VDD/2, and says so.
-     - int1_offset and int1_hold, every corner
+     - int1_offset, int1_gain and int1_hold take their gates from the header, phases and boosters on a host clock and enable, through the same include as the model's INT1 run (finding 22). signoff/int1.toml's int1_drawn bench, which lists only INT1 and its amplifier core as cells, keeps its ideal gates and its dac at VDD/2, and says so.
+     - int1_offset, int1_gain and int1_hold, every corner
    * - 26
      - CI ran about 6 CPU hours in 55 minutes on 8 cores, and must fit 120 minutes on a machine of 2 cores.
      - serious
