@@ -19,8 +19,9 @@ ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
 
 .save v(clk) v(bs) v(vdd) v(inp_s) v(inn_s)
 .control
-* steps up to 50 us between clock edges; the edges set their own steps
-tran 10u 195.35m 0 50u
+* steps up to 5 us between clock edges; the edges set their own steps
+* at 50 us the word at ss_cold read 0.4% fs high at +50% fs; 2.5 us gives the same word as 5 us
+tran 10u 195.35m 0 5u
 wrdata bitstream.txt v(clk) v(bs) v(vdd) v(inp_s,inn_s)
 rusage all
 .endc
