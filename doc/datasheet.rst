@@ -80,7 +80,7 @@ Pins
      - vdd
      - CM VDD/2
      - 0 to VDD; full scale VDD differential peak
-     - switched C_S of 0.5 pF; source up to 100 kOhm
+     - switched C_S of 0.5 pF; source up to 100 kOhm, with 0.5 pF to ground at each pin in every bench
      - n/a
    * - clk
      - in
@@ -150,12 +150,12 @@ Operating conditions
    * - Input source impedance
      - 100 kOhm
      - up to 100 kOhm
-     - every bench drives the inputs through it
+     - every bench drives the inputs through it, with 0.5 pF of wiring to ground at each pin
 
 Results
 -------
 
-Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit c458a4e on a clean clone, which drives INT1's block benches as the loop does; every row outside those benches read the same as in the CI run of commit eafea11. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
+Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit 36f08af on a clean clone. Every modulator bench drives vinp and vinn through 100 kOhm with 0.5 pF of wiring to ground at each pin, and mod_dc steps at most 5 us. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
 
 The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passives) and ff_hot (ff, 0.44 V, 70 C, bcs passives). A row bounded at tt alone is run at tt alone, as the specification bounds it.
 
@@ -181,27 +181,27 @@ The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passiv
      - transistors, INT1 extracted; mod_sine
    * - DC error at -50% FS (% FS)
      - within 2
-     - -0.047
-     - +1.70
+     - -0.050
+     - +2.09 (missed)
      - +0.15
-     - -0.047
-     - +1.70
+     - -0.050
+     - +2.09 (missed)
      - transistors, INT1 extracted; mod_dc
    * - DC error at +50% FS (% FS)
      - within 2
      - +0.047
-     - -1.69
+     - -2.10 (missed)
      - -0.18
-     - -1.69
+     - -2.10 (missed)
      - +0.047
      - transistors, INT1 extracted; mod_dc
    * - Offset, sinc3 over 200 clocks (% FS)
      - within 1
-     - -0.0099
-     - +0.0099
+     - -0.0069
+     - +0.0015
      - -0.033
      - -0.033
-     - +0.0099
+     - +0.0015
      - transistors, INT1 extracted; mod_dc
    * - Active supply current (nA)
      - 400 or less at tt
@@ -293,19 +293,19 @@ The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passiv
      - model on block runs, INT1 extracted; model
    * - Model against transistors at -50 and +50% FS (% FS)
      - within 0.3 at tt
-     - -0.091, +0.042
+     - -0.088, +0.042
      -
      -
      -
      -
      - model on block runs, INT1 extracted against transistors, INT1 extracted; agreement
    * - INT1 input-referred offset, 20 mismatch samples (% FS)
-     - within 1.5 at tt
-     - -0.70 to 0.57
-     -
-     -
-     -
-     -
+     - within 1.5
+     - -0.70 to +0.57
+     - -1.62 to +0.16 (missed)
+     - -1.00 to +0.73
+     - -1.62 (missed)
+     - +0.73
      - INT1 extracted; int1_offset
    * - INT1 step per clock at 10% FS against C_S/C_F (%)
      - within 1
@@ -425,7 +425,7 @@ Plots
 
 .. image:: figures/dc_sweep.png
 
-The sinc3 output of the transistor modulator at ss_cold against its DC input, every 5% FS from -70 to +70% FS, from the DC sweep at ss_cold (INT1 extracted). The error is a gain error of about -3.2% with an INL of 0.42% FS against its own line; the run at -20% FS stopped (mod-dc-step in the pending rows).
+The sinc3 output of the transistor modulator at ss_cold against its DC input at eight inputs from -70 to +70% FS, from the DC sweep at ss_cold (INT1 extracted, mod_dc with steps of up to 5 us). The error is a gain error of about -4.0%, with the eight points within 0.27% FS of their own line; it passes 2% FS beyond about plus and minus 47% FS (function_corners, pending).
 
 .. image:: figures/spectrum.png
 
@@ -517,7 +517,7 @@ cic3 is a third-order CIC with decimation 64 in synthesisable SystemVerilog (rtl
 
 Timing: a word is formed on every 64th falling edge after en rises and appears on data at that edge. The first two words span clocks from before en rose and are not flagged; valid first rises with the third word, 192 clocks (187.5 ms) after en rises, then once every 64 clocks (62.5 ms). A burst therefore needs 192 clocks before its first word. That word's kernel spans clocks 3 to 192 of the burst and weighs the 8 start-up clocks by 56 parts in 262,144 in all (0.02%), so a start-up bit moves it by 0.04% FS at most.
 
-The decimator's figures come from the `cic_bench` and `cic_flow` benches in the CI run of commit eafea11 on a clean clone.
+The decimator's figures come from the `cic_bench` and `cic_flow` benches in the CI run of commit 36f08af on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -561,6 +561,10 @@ Every row below stands in the pending list (signoff/pending), which each CI run 
 
    * - Row
      - Best figure and reason
+   * - DC error at plus and minus 50% FS
+     - -2.105 and +2.094% FS at +50 and -50% FS at ss_cold against 2 (transistors, INT1 extracted, mod_dc with steps of up to 5 us); met at tt and ff_hot. INT1 does not settle within phase 1 at ss_cold (design review, finding 21) and loses about 1.5% of its state a clock. Three changes of INT1 were tried and left out (failure note DC error at plus and minus 50% FS at ss_cold).
+   * - INT1 offset
+     - -1.62% FS at ss_cold, the worst of 20 mismatch samples, against 1.5 (INT1 extracted); met at tt and ff_hot. INT1 does not settle within phase 1 at ss_cold (design review, finding 21), and the bench's steps of up to 50 us are not converged there: with steps of up to 5 us the samples read -1.87 to -0.03% FS.
    * - SNDR
      - 57.62 dB at tt and 56.68 dB at ff_hot against 58 dB (model), set by the noise estimate; about 68 dB without noise. No value at ss_cold, where the model refuses INT1's fit.
    * - Noise
@@ -574,9 +578,9 @@ Every row below stands in the pending list (signoff/pending), which each CI run 
    * - INT2 fault
      - The planted INT2 fault moves the model's INL at tt from 0.0069% to 9.2% FS, but cannot be counted as caught while the model's rows fail without it.
    * - Whole-modulator clock and CI time
-     - A whole-modulator clock costs 6.4 to 11.0 CPU s of ngspice's analysis time across the corners in the CI run of be7b2f1 (5.4 to 7.0 s in that of 97f6d63, with fewer runs beside it), over the plan's 8 s at tt and ss_cold and over the 4 s that CI on a machine of 2 cores needs; that CI took 4,322 s on 8 cores with 30,480 CPU s, over the hour here and about 4.2 hours on 2 cores against a limit of 2.
+     - A whole-modulator clock costs 6.2 to 8.7 CPU s of ngspice's analysis time across the corners, and the sine 6.9 s, in the CI run of 36f08af, with mod_dc at steps of up to 5 us (6.4 to 11.0 s in that of be7b2f1 at 50 us), over the plan's 8 s at tt and ss_cold and over the 4 s that CI on a machine of 2 cores needs; that CI took 3,862 s on 8 cores with 28,094 CPU s, over the hour here and about 3.9 hours on 2 cores against a limit of 2.
    * - mod_dc at ss_cold
-     - A run at -20% FS stopped with 'timestep too small' at a late latch decision (DC sweep at ss_cold); cause found, no fix.
+     - Runs at +25 and -20% FS with steps of up to 50 us stopped with 'timestep too small' at a late latch decision; cause found, no fix. With steps of up to 5 us the run at -20% FS runs through (DC sweep at ss_cold).
    * - Slow en fall
      - A run at tt with en falling over 50 us stops where the header's enable latch snaps; falls of 5 us run through. No fix yet.
    * - A3's common-mode ring

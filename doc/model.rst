@@ -149,7 +149,7 @@ Agreement with the transistors
 
 The `agreement` bench runs mod_dc's deck at -50 and +50% FS on the transistors (200 clocks each, side by side) while the block runs make the model's parameters, and compares the last decimated words. In the CI run of 97f6d63 the transistors read -50.047 and +50.047% FS and the model -50.138 and +50.089% FS, a difference of -0.091 and +0.042% FS against the limit of 0.3% FS, so diff_pct is -0.091% FS. Both transistor points read the same words as mod_dc's runs at tt. The model's difference comes mostly from its own gain: INT1's leak of -0.103% a clock gives +0.21% of gain in the loop, while the transistors read +0.09%.
 
-Beyond tt no row compares them. Against CI's mod_dc figures of the drawn INT1 (CI of f220223, -0.047 and +0.047% FS at tt, +1.70 and -1.69% FS at ss_cold, +0.15 and -0.18% FS at ff_hot), the model's DC errors at -50 and +50% FS differ by -0.09 and +0.04% FS at tt and by +0.19 and -0.23% FS at ff_hot. At ss_cold the model has no INT1 and misses the transistors by 8.2 and 7.3% FS on the refused fit, for the reason above.
+Beyond tt no row compares them. Against CI's mod_dc figures of the drawn INT1 (CI of f220223, -0.047 and +0.047% FS at tt, +1.70 and -1.69% FS at ss_cold, +0.15 and -0.18% FS at ff_hot; at ss_cold mod_dc then stepped up to 50 us, and with steps of up to 5 us it reads +2.094 and -2.105% FS, CI of 36f08af), the model's DC errors at -50 and +50% FS differ by -0.09 and +0.04% FS at tt and by +0.19 and -0.23% FS at ff_hot. At ss_cold the model has no INT1 and misses the transistors by 8.2 and 7.3% FS on the refused fit, for the reason above.
 
 Cost
 ----

@@ -19,25 +19,25 @@ Block diagram
 Results
 -------
 
-The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit c458a4e on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
+The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit 36f08af on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.0099 | +0.0099 | -0.033 | transistors |
-| DC error at -50 and +50% FS (% FS) | within 2 | -0.047, +0.047 | +1.70, -1.69 | +0.15, -0.18 | transistors |
+| Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.0069 | +0.0015 | -0.033 | transistors |
+| DC error at -50 and +50% FS (% FS) | within 2 | -0.050, +0.047 | +2.09, -2.10 (missed) | +0.15, -0.18 | transistors |
 | Sine tracking error, 4 Hz at -6 dBFS (% FS) | 2 or less at tt | 0.054 | | | transistors |
-| INT1 offset under mismatch, 20 samples (% FS) | within 1.5 at tt | -0.70 to 0.57 | | | INT1 extracted |
+| INT1 offset under mismatch, 20 samples (% FS) | within 1.5 | -0.70 to +0.57 | -1.62 to +0.16 (missed) | -1.00 to +0.73 | INT1 extracted |
 | Active supply current (nA) | 400 or less at tt | 309.3 | | | transistors |
 | Powered-down current (nA) | 3 or less | 0.081 | 0.0053 | 2.64 | transistors |
 | Integrators' common modes 8 clocks after enable (mV) | 10 or less | 0.24, 0.30 | 0.27, 0.17 | 0.022, 0.37 | transistors |
 | INL over +-70% FS (% FS) | 1 or less | 0.0069 | none (missed) | 0.098 | model |
 | SNDR at -6 dBFS and 2 Hz in 8 Hz (dB) | 58 or more | 57.62 (missed) | none (missed) | 56.68 (missed) | model |
 | Input-referred noise in 8 Hz, estimate (uVrms) | 60 or less | 204.8 (missed) | 185.7 (missed) | 225.0 (missed) | model |
-| Model against transistors at -50 and +50% FS (% FS) | within 0.3 at tt | -0.091, +0.042 | | | model and transistors |
+| Model against transistors at -50 and +50% FS (% FS) | within 0.3 at tt | -0.088, +0.042 | | | model and transistors |
 | Decimator bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Decimator route violations, setup and hold slack (ns) | 0, 0 or more | 0, 438,273, 0.116 | | | stock OpenROAD flow, slow and fast corners |
 
-The CI run of commit be7b2f1 on a clean clone took 4,322 s on 8 cores with 30,480 CPU s in its child processes, alone on the machine, and passed or was open only on pending rows; its figures equal those of c458a4e in the table. A whole-modulator clock cost 6.4 to 11.0 CPU s across the corners in that run, against the 4 s that CI on 2 cores needs (pending cpu-clock and ci-time).
+That CI run took 3,862 s on 8 cores with 28,094 CPU s in its child processes, alone on the machine, and passed or was open only on pending rows. A whole-modulator clock cost 6.2 to 8.7 CPU s across the corners in that run, against the 4 s that CI on 2 cores needs (pending cpu-clock and ci-time).
 
 Tools
 -----
