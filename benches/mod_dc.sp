@@ -14,7 +14,8 @@ ven en_s 0 pwl(0 0 20u 0 20.05u {vdd})
 
 * truncation bound ten times the block benches': the 50 ns clk and en edges restart the
 * steps short at each edge, where a slow ramp carried a long step into the header's first
-* gate and newton failed (x1 within 0.1 mV and the same bits as at trtol 0.1)
+* gate and newton failed (over 10 clocks x1 within 0.1 mV and the same bits as at trtol 0.1; over
+* 200 clocks at ss_cold, +50% fs and 5 us steps, the word 6 lsb from trtol 0.1's)
 .options trtol=1
 
 .save v(clk) v(bs) v(vdd) v(inp_s) v(inn_s)

@@ -578,7 +578,7 @@ Every row below stands in the pending list (signoff/pending), which each CI run 
    * - INT2 fault
      - The planted INT2 fault moves the model's INL at tt from 0.0069% to 9.2% FS, but cannot be counted as caught while the model's rows fail without it.
    * - Whole-modulator clock and CI time
-     - A whole-modulator clock costs 6.2 to 8.7 CPU s of ngspice's analysis time across the corners, and the sine 6.9 s, in the CI run of 36f08af, with mod_dc at steps of up to 5 us (6.4 to 11.0 s in that of be7b2f1 at 50 us), over the plan's 8 s at tt and ss_cold and over the 4 s that CI on a machine of 2 cores needs; that CI took 3,862 s on 8 cores with 28,094 CPU s, over the hour here and about 3.9 hours on 2 cores against a limit of 2.
+     - A whole-modulator clock costs 6.2 to 8.7 CPU s of ngspice's analysis time across the corners, and the sine 6.9 s, in the CI run of 36f08af, with mod_dc at steps of up to 5 us (6.4 to 11.0 s in that of be7b2f1 at 50 us), over the plan's 8 s at ss_cold and over the 4 s that CI on a machine of 2 cores needs; that CI took 3,862 s on 8 cores with 28,094 CPU s, over the hour here and about 3.9 hours on 2 cores against a limit of 2.
    * - mod_dc at ss_cold
      - Runs at +25 and -20% FS with steps of up to 50 us stopped with 'timestep too small' at a late latch decision; cause found, no fix. With steps of up to 5 us the run at -20% FS runs through (DC sweep at ss_cold).
    * - Slow en fall
