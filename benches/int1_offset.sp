@@ -41,7 +41,9 @@ cbs bs 0 5f
 
 .save v(x1p) v(x1n) v(vinp) v(vinn) v(dacp) v(dacn) v(b2e) v(vdd)
 .control
-tran 10u $&stop 0 50u
+* steps up to 10 us; at 50 us the worst sample at ss_cold read 0.25% fs kinder, and 5 us moves it
+* by 0.005% fs
+tran 10u $&stop 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata int1_offset.txt v(x1p) v(x1n) v(vinp) v(vinn) v(dacp) v(dacn) v(b2e) v(vdd)

@@ -248,4 +248,4 @@ Mismatch
 
 These runs were made on the netlist before INT1's held-plate switch was resized and the INT1 benches' read instant moved, and were not made again for this landing; CI's 20 samples at tt are on the present netlist. The offset is met with a margin of about six sigma at each supply. The step error misses at 0.36 and 0.44 V at tt, and its spread under mismatch is one more sign that INT1's transfer, not its offset, is the open part of the block.
 
-With the INT1 benches in loop conditions (INT1 in loop conditions, above), int1_offset's 20 samples (seed 1) were run by hand at each of the three corners with `signoff sim signoff/subvolt.toml int1_offset --corner CORNER`, INT1 extracted, on the netlist of commit c458a4e. They read -0.70 to +0.57% FS at tt, the figures of CI, and -1.00 to +0.73% FS at ff_hot, but -1.62 to +0.16% FS at ss_cold, where sample 17 misses 1.5% FS. At ss_cold INT1 does not settle the loop's steps within phase 2, and the drift over the bits at zero input carries their step errors with the offset; the modulator's own offset reads +0.0015% FS at ss_cold in the CI run of 36f08af. CI now judges the samples at each of the three corners, and the miss at ss_cold stands in the pending list. Copies of the bench with steps of up to 5 us, in place of 50 us, read -1.87 to -0.03% FS at ss_cold on the same netlist, so the bench's step is not converged there (failure note DC error at plus and minus 50% FS at ss_cold).
+With the INT1 benches in loop conditions (INT1 in loop conditions, above), int1_offset's 20 samples (seed 1) were run by hand at each of the three corners with `signoff sim signoff/subvolt.toml int1_offset --corner CORNER`, INT1 extracted, on the netlist of commit c458a4e. They read -0.70 to +0.57% FS at tt, the figures of CI, and -1.00 to +0.73% FS at ff_hot, but -1.62 to +0.16% FS at ss_cold, where sample 17 misses 1.5% FS. At ss_cold INT1 does not settle the loop's steps within phase 2, and the drift over the bits at zero input carries their step errors with the offset; the modulator's own offset reads +0.0015% FS at ss_cold in the CI run of 36f08af. CI now judges the samples at each of the three corners. Those steps of up to 50 us were not converged at ss_cold; int1_offset now steps at most 10 us and reads -1.87 to -0.02% FS there, where sample 17 misses, and the same figures as before at tt and ff_hot to the hundredth (failure note DC error at plus and minus 50% FS at ss_cold). The miss at ss_cold stands in the pending list.

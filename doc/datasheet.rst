@@ -155,7 +155,7 @@ Operating conditions
 Results
 -------
 
-Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit 36f08af on a clean clone. Every modulator bench drives vinp and vinn through 100 kOhm with 0.5 pF of wiring to ground at each pin, and mod_dc steps at most 5 us. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
+Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit 36f08af on a clean clone. Every modulator bench drives vinp and vinn through 100 kOhm with 0.5 pF of wiring to ground at each pin, and mod_dc steps at most 5 us. int1_offset's figures, at steps of up to 10 us, come from `signoff sim signoff/subvolt.toml int1_offset --corner tt,ss_cold,ff_hot --samples 20` on the netlist of this landing, which differs from that of 36f08af only in that step. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
 
 The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passives) and ff_hot (ff, 0.44 V, 70 C, bcs passives). A row bounded at tt alone is run at tt alone, as the specification bounds it.
 
@@ -302,9 +302,9 @@ The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passiv
    * - INT1 input-referred offset, 20 mismatch samples (% FS)
      - within 1.5
      - -0.70 to +0.57
-     - -1.62 to +0.16 (missed)
+     - -1.87 to -0.02 (missed)
      - -1.00 to +0.73
-     - -1.62 (missed)
+     - -1.87 (missed)
      - +0.73
      - INT1 extracted; int1_offset
    * - INT1 step per clock at 10% FS against C_S/C_F (%)
@@ -564,7 +564,7 @@ Every row below stands in the pending list (signoff/pending), which each CI run 
    * - DC error at plus and minus 50% FS
      - -2.105 and +2.094% FS at +50 and -50% FS at ss_cold against 2 (transistors, INT1 extracted, mod_dc with steps of up to 5 us); met at tt and ff_hot. INT1 does not settle within phase 1 at ss_cold (design review, finding 21) and loses about 1.5% of its state a clock. Three changes of INT1 were tried and left out (failure note DC error at plus and minus 50% FS at ss_cold).
    * - INT1 offset
-     - -1.62% FS at ss_cold, the worst of 20 mismatch samples, against 1.5 (INT1 extracted); met at tt and ff_hot. INT1 does not settle within phase 1 at ss_cold (design review, finding 21), and the bench's steps of up to 50 us are not converged there: with steps of up to 5 us the samples read -1.87 to -0.03% FS.
+     - -1.87% FS at ss_cold, the worst of 20 mismatch samples, against 1.5 (INT1 extracted, steps of up to 10 us); met at tt and ff_hot. INT1 does not settle within phase 1 at ss_cold (design review, finding 21).
    * - SNDR
      - 57.62 dB at tt and 56.68 dB at ff_hot against 58 dB (model), set by the noise estimate; about 68 dB without noise. No value at ss_cold, where the model refuses INT1's fit.
    * - Noise

@@ -74,7 +74,42 @@ Not found. Three changes of INT1 were tried, each first on the schematic at ss_c
      - -1.47 / +1.46
 
 1. Wider reset switches change nothing, so the amplifiers and not the switches set the settling of phase 1.
-2. A smaller C_C loads A1's output less and takes less charge off it as x1 resets. Drawn (the two places per side that C_C left as dummies with both plates on A1's output; a dummy on vss put its top-plate tab 1.28 um from C_T's tab and failed the kit's TM1.b rule), DRC and LVS clean, it met the DC error with INT1 extracted, with a phase margin of 47.8, 50.7 and 46.9 degrees at tt, ss_cold and ff_hot. On the schematic at tt and ff_hot it left the leak and the step within 0.02% of 10 units. But it moved int1_offset's 20 mismatch samples at ss_cold, INT1 extracted, from -1.62..+0.16% FS to -1.79..+0.59% FS, sample 17 the worst in both; that row is a listed miss, and -1.79 is more than a tenth worse than -1.62, so the change was left out. The same samples on the schematic read -1.07..+0.51 (one run stopped) and -0.90..+0.57% FS. With steps of up to 5 us in copies of int1_offset, the extracted samples read -1.87..-0.03% FS without the change and -2.02..+0.37% FS with it, sample 17 again the worst: 8% worse, not a tenth. So the judgement rests on int1_offset's steps of up to 50 us, which are not converged at ss_cold; a run at 2.5 us to show 5 us converged was not made. The change can be taken up again once int1_offset's step is shown converged.
+2. A smaller C_C loads A1's output less and takes less charge off it as x1 resets. Drawn (the two places per side that C_C left as dummies with both plates on A1's output; a dummy on vss put its top-plate tab 1.28 um from C_T's tab and failed the kit's TM1.b rule), DRC and LVS clean, it met the DC error with INT1 extracted, with a phase margin of 47.8, 50.7 and 46.9 degrees at tt, ss_cold and ff_hot. On the schematic at tt and ff_hot it left the leak and the step within 0.02% of 10 units. But it moved int1_offset's 20 mismatch samples at ss_cold, INT1 extracted, from -1.62..+0.16% FS to -1.79..+0.59% FS, sample 17 the worst in both; that row is a listed miss, and -1.79 is more than a tenth worse than -1.62, so the change was left out. The same samples on the schematic read -1.07..+0.51 (one run stopped) and -0.90..+0.57% FS. That judgement rested on int1_offset's steps of up to 50 us, which are not converged at ss_cold (below). At steps of up to 10 us (`signoff sim signoff/subvolt.toml int1_offset --corner tt,ss_cold,ff_hot --samples 20`, INT1 extracted) the samples read -1.869..-0.022% FS at ss_cold without the change and -2.012..+0.371% FS with it, sample 17 the worst in both: 7.7% worse, within a tenth. At tt and ff_hot they read -0.696..+0.566 and -1.000..+0.734% FS without it and -0.709..+0.848 and -1.385..+1.381% FS with it, so no sample that meets 1.5% FS without the change misses with it. The samples are not the same draws with and without the change: each unit of C_C draws its own mismatch from the seeded sequence, so four units fewer shift the draws of every device after them in the netlist.
+
+int1_offset's step
+------------------
+
+Hand runs of int1_offset's deck of sample 17 at ss_cold, INT1 extracted, C_C at 10 units, taken from a `signoff sim` run and run by ngspice with only the largest step changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Offset (% FS)
+     - CPU (s)
+   * - 50 us
+     - -1.621
+     - 44
+   * - 40 us
+     - -1.702
+     - 54
+   * - 20 us
+     - -1.841
+     - 56
+   * - 10 us
+     - -1.869
+     - 53
+   * - 5 us
+     - -1.874
+     - 53
+   * - 2.5 us
+     - -1.877
+     - 57
+   * - 1.25 us
+     - -1.878
+     - 62
+
+Halving the step from 20 us moves the figure by 0.028% FS and from 10 us by 0.005% FS, for no more CPU, so int1_offset now steps at most 10 us at every corner.
 3. C_T at 2 units as well, drawn the same way (DRC and LVS clean), read a phase margin of 44.9, 49.1 and 43.3 degrees at tt, ss_cold and ff_hot with INT1 extracted, under the specification's 45 at tt and ff_hot, and was left out.
 
 INT1 is as before, and the row stands in the pending list with its figures at ss_cold. What remains is more transconductance in A1 and A2 at ss_cold without more current at tt and ff_hot, where the header's drop at ff_hot (pending) and the active current at tt (309 nA against 400) leave little room, or a phase plan that keeps x1 through phase 1 (failure note INT1 held output).

@@ -19,14 +19,14 @@ Block diagram
 Results
 -------
 
-The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit 36f08af on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
+The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit 36f08af on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. INT1's offset under mismatch comes from `signoff sim` of int1_offset at steps of up to 10 us, on the netlist of this landing. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Offset, sinc3 over 200 clocks (% FS) | within 1 | -0.0069 | +0.0015 | -0.033 | transistors |
 | DC error at -50 and +50% FS (% FS) | within 2 | -0.050, +0.047 | +2.09, -2.10 (missed) | +0.15, -0.18 | transistors |
 | Sine tracking error, 4 Hz at -6 dBFS (% FS) | 2 or less at tt | 0.054 | | | transistors |
-| INT1 offset under mismatch, 20 samples (% FS) | within 1.5 | -0.70 to +0.57 | -1.62 to +0.16 (missed) | -1.00 to +0.73 | INT1 extracted |
+| INT1 offset under mismatch, 20 samples (% FS) | within 1.5 | -0.70 to +0.57 | -1.87 to -0.02 (missed) | -1.00 to +0.73 | INT1 extracted |
 | Active supply current (nA) | 400 or less at tt | 309.3 | | | transistors |
 | Powered-down current (nA) | 3 or less | 0.081 | 0.0053 | 2.64 | transistors |
 | Integrators' common modes 8 clocks after enable (mV) | 10 or less | 0.24, 0.30 | 0.27, 0.17 | 0.022, 0.37 | transistors |
