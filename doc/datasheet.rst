@@ -572,7 +572,7 @@ Every row below stands in the pending list (signoff/pending), which each CI run 
    * - INL
      - 0.0069% FS at tt and 0.098% FS at ff_hot (model); no value at ss_cold, where INT1 does not settle its offsets within phase 1 and the model refuses its per-clock fit (design review, finding 21).
    * - INT1 step, leak and residue
-     - Step +3.61% at ss_cold and -1.28% at ff_hot against 1%; leak 1.52% and 0.272% against 0.25%; residue on C_H after phase 1 10.5% of the state at ss_cold against 0.1% (INT1 extracted, in loop conditions). The phase-1 residue and phase 2's settling at ss_cold, and the held plate's loss at the hot corners. A phase-1 equalizer removed the residue but stopped the INT1 benches in mismatch runs at ss_cold and was taken out (failure note INT1 phase-1 equalizer).
+     - Step +3.61% at ss_cold (int1_gain's steps of up to 50 us; +3.01% at 5 us) and -1.28% at ff_hot against 1%; leak 1.52% and 0.272% against 0.25%; residue on C_H after phase 1 10.5% of the state at ss_cold against 0.1% (INT1 extracted, in loop conditions). The phase-1 residue and phase 2's settling at ss_cold, and the held plate's loss at the hot corners. A phase-1 equalizer removed the residue but stopped the INT1 benches in mismatch runs at ss_cold and was taken out (failure note INT1 phase-1 equalizer).
    * - Header drop
      - 18.2 mV at ff_hot against the project's own 10 mV (schematic); the modulator's DC error and offset, run through the header, are met there.
    * - INT2 fault

@@ -234,10 +234,10 @@ The landing that closed the corners was read against its cells and benches, with
      - The README is a short front page with one set of CI figures, from the CI run of the landing, named by its commit; the results and their sources are in the datasheet, and the history of each figure stays in the failure notes and this review. The held-plate comment says that 0.15 um was chosen near the minimum, and that an op of one 0.3 um device at ff, 0.44 V and 70 C leaks 161 pA at 0.13 um against 242 pA at 0.15 um, so the minimum would leak 1.5 times less again; the change waits for INT1's next drawing, since the drawn INT1 and its LVS follow the schematic.
      - Reading the README and cells/int1.spice; the op run of the two lengths (one device, kit models at ff, not a bench of the project)
    * - 29
-     - Steps up to 50 us read mod_dc and int1_offset at ss_cold kind; converged, +-50% FS misses 2% FS.
+     - Unconverged 50 us steps flattered ss_cold; converged, +-50% FS misses 2% FS.
      - serious
-     - Steps up to 5 us (mod_dc), 10 us (int1_offset); pending (failure note DC error at plus and minus 50% FS at ss_cold).
-     - mod_dc, int1_offset
+     - mod_dc 5 us, int1_offset 10 us steps; C_C 8 worsened INT1's step; pending (failure note DC error at plus and minus 50% FS at ss_cold).
+     - step halving runs
 
 Review of INT1's phase-1 equalizer
 ----------------------------------

@@ -74,10 +74,13 @@ Not found. Three changes of INT1 were tried, each first on the schematic at ss_c
      - -1.47 / +1.46
 
 1. Wider reset switches change nothing, so the amplifiers and not the switches set the settling of phase 1.
-2. A smaller C_C loads A1's output less and takes less charge off it as x1 resets. Drawn (the two places per side that C_C left as dummies with both plates on A1's output; a dummy on vss put its top-plate tab 1.28 um from C_T's tab and failed the kit's TM1.b rule), DRC and LVS clean, it met the DC error with INT1 extracted, with a phase margin of 47.8, 50.7 and 46.9 degrees at tt, ss_cold and ff_hot. On the schematic at tt and ff_hot it left the leak and the step within 0.02% of 10 units. But it moved int1_offset's 20 mismatch samples at ss_cold, INT1 extracted, from -1.62..+0.16% FS to -1.79..+0.59% FS, sample 17 the worst in both; that row is a listed miss, and -1.79 is more than a tenth worse than -1.62, so the change was left out. The same samples on the schematic read -1.07..+0.51 (one run stopped) and -0.90..+0.57% FS. That judgement rested on int1_offset's steps of up to 50 us, which are not converged at ss_cold (below). At steps of up to 10 us (`signoff sim signoff/subvolt.toml int1_offset --corner tt,ss_cold,ff_hot --samples 20`, INT1 extracted) the samples read -1.869..-0.022% FS at ss_cold without the change and -2.012..+0.371% FS with it, sample 17 the worst in both: 7.7% worse, within a tenth. At tt and ff_hot they read -0.696..+0.566 and -1.000..+0.734% FS without it and -0.709..+0.848 and -1.385..+1.381% FS with it, so no sample that meets 1.5% FS without the change misses with it. The samples are not the same draws with and without the change: each unit of C_C draws its own mismatch from the seeded sequence, so four units fewer shift the draws of every device after them in the netlist.
+2. A smaller C_C loads A1's output less and takes less charge off it as x1 resets. Drawn (the two places a side that C_C gave up hold units with both plates on A1's output; a unit on vss there put its top-plate tab 1.28 um from C_T's tab and failed the kit's TM1.b rule), DRC and LVS clean, it was run whole with INT1 extracted, by `signoff run signoff/int1.toml` (SIGNOFF PASS) and `signoff run signoff/subvolt.toml` (SIGNOFF OPEN, 26 of 34 spec items) on the change over commit f966a17, int1_offset at steps of up to 10 us. It met the DC error at every corner, -1.549 and +1.537% FS at +50 and -50% FS at ss_cold, with a phase margin of 47.7, 50.7 and 46.8 degrees at tt, ss_cold and ff_hot, and every row that holds without it held with it. The leak at ss_cold fell from 1.52 to 1.35% and the residue from 10.5 to 7.9% of the state. int1_offset's samples read -2.012..+0.371% FS at ss_cold against -1.869..-0.022% FS without it, sample 17 the worst in both, 7.7% worse, and -0.709..+0.848 and -1.385..+1.381% FS at tt and ff_hot against -0.696..+0.566 and -1.000..+0.734% FS, so no sample that meets 1.5% FS without the change misses with it. The samples are not the same draws with and without the change: each unit of C_C draws its own mismatch from the seeded sequence, so four units fewer shift the draws of every device after them in the netlist. But INT1's step at ss_cold, a listed miss, went from +3.61 to -8.31% in int1_gain at its steps of up to 50 us, and from +3.01 to -6.64% at steps of up to 5 us, where halving the step moves either by less than a tenth of a percent (below): the change more than doubles the error of a listed miss, and it is left out. It had been left out before on int1_offset at steps of up to 50 us, where its worst sample at ss_cold went from -1.62 to -1.79% FS; those steps are not converged at ss_cold.
+3. C_T at 2 units as well, drawn the same way (DRC and LVS clean), read a phase margin of 44.9, 49.1 and 43.3 degrees at tt, ss_cold and ff_hot with INT1 extracted, under the specification's 45 at tt and ff_hot, and was left out.
 
-int1_offset's step
-------------------
+INT1 is as before, with C_C at 10 units, and the row stands in the pending list with its figures at ss_cold after these three attempts. What remains is more transconductance in A1 and A2 at ss_cold without more current at tt and ff_hot, where the header's drop at ff_hot (pending) and the active current at tt (309 nA against 400) leave little room, or a phase plan that keeps x1 through phase 1 (failure note INT1 held output).
+
+Steps of the INT1 benches at ss_cold
+------------------------------------
 
 Hand runs of int1_offset's deck of sample 17 at ss_cold, INT1 extracted, C_C at 10 units, taken from a `signoff sim` run and run by ngspice with only the largest step changed:
 
@@ -110,6 +113,29 @@ Hand runs of int1_offset's deck of sample 17 at ss_cold, INT1 extracted, C_C at 
      - 62
 
 Halving the step from 20 us moves the figure by 0.028% FS and from 10 us by 0.005% FS, for no more CPU, so int1_offset now steps at most 10 us at every corner.
-3. C_T at 2 units as well, drawn the same way (DRC and LVS clean), read a phase margin of 44.9, 49.1 and 43.3 degrees at tt, ss_cold and ff_hot with INT1 extracted, under the specification's 45 at tt and ff_hot, and was left out.
 
-INT1 is as before, and the row stands in the pending list with its figures at ss_cold. What remains is more transconductance in A1 and A2 at ss_cold without more current at tt and ff_hot, where the header's drop at ff_hot (pending) and the active current at tt (309 nA against 400) leave little room, or a phase plan that keeps x1 through phase 1 (failure note INT1 held output).
+int1_gain's deck at ss_cold without mismatch, INT1 extracted, taken the same way from `signoff sim signoff/subvolt.toml int1_gain --corner ss_cold --samples 0` on each netlist (the figure at 50 us is that run's):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Step error, C_C 10 units (%)
+     - Step error, C_C 8 units (%)
+   * - 50 us
+     - +3.606
+     - -8.310
+   * - 20 us
+     - +2.727
+     - -7.553
+   * - 10 us
+     - +2.907
+     - -6.878
+   * - 5 us
+     - +3.007
+     - -6.640
+   * - 2.5 us
+     - +3.043
+     - -6.559
+
+int1_gain still steps at most 50 us in CI, and its figure at ss_cold stands in the pending list as CI reads it.
