@@ -155,7 +155,7 @@ Operating conditions
 Results
 -------
 
-Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit 36f08af on a clean clone. Every modulator bench drives vinp and vinn through 100 kOhm with 0.5 pF of wiring to ground at each pin, and mod_dc steps at most 5 us. int1_offset's figures, at steps of up to 10 us, come from `signoff sim signoff/subvolt.toml int1_offset --corner tt,ss_cold,ff_hot --samples 20` on the netlist of this landing, which differs from that of 36f08af only in that step. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
+Every figure below is from `signoff run signoff/subvolt.toml` in the CI run of commit d65f537 on a clean clone. Every modulator bench drives vinp and vinn through 100 kOhm with 0.5 pF of wiring to ground at each pin, mod_dc steps at most 5 us and int1_offset at most 10 us. Transistor figures come from the whole modulator or a block bench with INT1 simulated from its drawn and extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads; signoff's own table calls both "on the schematic", since the configuration is of kind models. Figures marked model come from the model of errors and noise, whose parameters the `model` bench fits from block runs on the same netlists at the same corner; its noise figure is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis. Min and max are taken over the three corners, and tt is the typical value. A figure marked missed stands in the pending list below.
 
 The corners are tt (typical, 0.40 V, 27 C), ss_cold (ss, 0.36 V, 0 C, wcs passives) and ff_hot (ff, 0.44 V, 70 C, bcs passives). A row bounded at tt alone is run at tt alone, as the specification bounds it.
 
@@ -517,7 +517,7 @@ cic3 is a third-order CIC with decimation 64 in synthesisable SystemVerilog (rtl
 
 Timing: a word is formed on every 64th falling edge after en rises and appears on data at that edge. The first two words span clocks from before en rose and are not flagged; valid first rises with the third word, 192 clocks (187.5 ms) after en rises, then once every 64 clocks (62.5 ms). A burst therefore needs 192 clocks before its first word. That word's kernel spans clocks 3 to 192 of the burst and weighs the 8 start-up clocks by 56 parts in 262,144 in all (0.02%), so a start-up bit moves it by 0.04% FS at most.
 
-The decimator's figures come from the `cic_bench` and `cic_flow` benches in the CI run of commit 36f08af on a clean clone.
+The decimator's figures come from the `cic_bench` and `cic_flow` benches in the CI run of commit d65f537 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -578,7 +578,7 @@ Every row below stands in the pending list (signoff/pending), which each CI run 
    * - INT2 fault
      - The planted INT2 fault moves the model's INL at tt from 0.0069% to 9.2% FS, but cannot be counted as caught while the model's rows fail without it.
    * - Whole-modulator clock and CI time
-     - A whole-modulator clock costs 6.2 to 8.7 CPU s of ngspice's analysis time across the corners, and the sine 6.9 s, in the CI run of 36f08af, with mod_dc at steps of up to 5 us (6.4 to 11.0 s in that of be7b2f1 at 50 us), over the plan's 8 s at ss_cold and over the 4 s that CI on a machine of 2 cores needs; that CI took 3,862 s on 8 cores with 28,094 CPU s, over the hour here and about 3.9 hours on 2 cores against a limit of 2.
+     - A whole-modulator clock costs 6.4 to 9.5 CPU s of ngspice's analysis time across the corners, and the sine 7.5 s, in the CI run of d65f537, with mod_dc at steps of up to 5 us (6.2 to 8.7 s in that of 36f08af on the same decks, 6.4 to 11.0 s in that of be7b2f1 at 50 us), over the plan's 8 s at ss_cold and over the 4 s that CI on a machine of 2 cores needs; that CI took 4,046 s on 8 cores with 29,659 CPU s, over the hour here and about 4.1 hours on 2 cores against a limit of 2.
    * - mod_dc at ss_cold
      - Runs at +25 and -20% FS with steps of up to 50 us stopped with 'timestep too small' at a late latch decision; cause found, no fix. With steps of up to 5 us the run at -20% FS runs through (DC sweep at ss_cold).
    * - Slow en fall

@@ -19,7 +19,7 @@ Block diagram
 Results
 -------
 
-The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit 36f08af on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. INT1's offset under mismatch comes from `signoff sim` of int1_offset at steps of up to 10 us, on the netlist of this landing. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
+The figures below are from `signoff run signoff/subvolt.toml` in the CI run of commit d65f537 on a clean clone: transistors with INT1 drawn and extracted, the model of errors and noise on block runs of the same netlists, and the decimator's RTL and flow. The datasheet gives every row at every corner with its source and bench; a row that is not met stands in `signoff/pending` with its best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures below are from `signoff run signoff/subvolt.toml` in the CI run of c
 | Decimator bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Decimator route violations, setup and hold slack (ns) | 0, 0 or more | 0, 438,273, 0.116 | | | stock OpenROAD flow, slow and fast corners |
 
-That CI run took 3,862 s on 8 cores with 28,094 CPU s in its child processes, alone on the machine, and passed or was open only on pending rows. A whole-modulator clock cost 6.2 to 8.7 CPU s across the corners in that run, against the 4 s that CI on 2 cores needs (pending cpu-clock and ci-time).
+That CI run took 4,046 s on 8 cores with 29,659 CPU s in its child processes, alone on the machine, and passed or was open only on pending rows. A whole-modulator clock cost 6.4 to 9.5 CPU s across the corners in that run, against the 4 s that CI on 2 cores needs (pending cpu-clock and ci-time).
 
 Tools
 -----
