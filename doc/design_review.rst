@@ -237,7 +237,7 @@ The landing that closed the corners was read against its cells and benches, with
      - Unconverged 50 us steps flattered ss_cold; converged, +-50% FS misses 2% FS.
      - serious
      - mod_dc 5 us, int1_offset 10 us steps; C_C 8 worsened INT1's step; pending (failure note DC error at plus and minus 50% FS at ss_cold).
-     - step halving runs
+     - halving runs
 
 Review of INT1's phase-1 equalizer
 ----------------------------------
