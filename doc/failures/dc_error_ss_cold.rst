@@ -74,7 +74,7 @@ Not found. Three changes of INT1 were tried, each first on the schematic at ss_c
      - -1.47 / +1.46
 
 1. Wider reset switches change nothing, so the amplifiers and not the switches set the settling of phase 1.
-2. A smaller C_C loads A1's output less and takes less charge off it as x1 resets. Drawn (the two places a side that C_C gave up hold units with both plates on A1's output; a unit on vss there put its top-plate tab 1.28 um from C_T's tab and failed the kit's TM1.b rule), DRC and LVS clean, it was run whole with INT1 extracted, by `signoff run signoff/int1.toml` (SIGNOFF PASS) and `signoff run signoff/subvolt.toml` (SIGNOFF OPEN, 26 of 34 spec items) on the change over commit f966a17, int1_offset at steps of up to 10 us. It met the DC error at every corner, -1.549 and +1.537% FS at +50 and -50% FS at ss_cold, with a phase margin of 47.7, 50.7 and 46.8 degrees at tt, ss_cold and ff_hot, and every row that holds without it held with it. The leak at ss_cold fell from 1.52 to 1.35% and the residue from 10.5 to 7.9% of the state. int1_offset's samples read -2.012..+0.371% FS at ss_cold against -1.869..-0.022% FS without it, sample 17 the worst in both, 7.7% worse, and -0.709..+0.848 and -1.385..+1.381% FS at tt and ff_hot against -0.696..+0.566 and -1.000..+0.734% FS, so no sample that meets 1.5% FS without the change misses with it. The samples are not the same draws with and without the change: each unit of C_C draws its own mismatch from the seeded sequence, so four units fewer shift the draws of every device after them in the netlist. But INT1's step at ss_cold, a listed miss, went from +3.61 to -8.31% in int1_gain at its steps of up to 50 us, and from +3.01 to -6.64% at steps of up to 5 us, where halving the step moves either by less than a tenth of a percent (below): the change more than doubles the error of a listed miss, and it is left out. It had been left out before on int1_offset at steps of up to 50 us, where its worst sample at ss_cold went from -1.62 to -1.79% FS; those steps are not converged at ss_cold.
+2. A smaller C_C loads A1's output less and takes less charge off it as x1 resets. Drawn (the two places a side that C_C gave up hold units with both plates on A1's output; a unit on vss there put its top-plate tab 1.28 um from C_T's tab and failed the kit's TM1.b rule), DRC and LVS clean, it was run whole with INT1 extracted, by `signoff run signoff/int1.toml` (SIGNOFF PASS) and `signoff run signoff/subvolt.toml` (SIGNOFF OPEN, 26 of 34 spec items) on the change over commit f966a17, int1_offset at steps of up to 10 us. It met the DC error at every corner, -1.549 and +1.537% FS at +50 and -50% FS at ss_cold, with a phase margin of 47.7, 50.7 and 46.8 degrees at tt, ss_cold and ff_hot, and every row that holds without it held with it. The leak at ss_cold fell from 1.52 to 1.35% and the residue from 10.5 to 7.9% of the state, both read by int1_hold at its steps of up to 50 us, which were not checked for convergence. int1_offset's samples read -2.012..+0.371% FS at ss_cold against -1.869..-0.022% FS without it, sample 17 the worst in both, 7.7% worse, and -0.709..+0.848 and -1.385..+1.381% FS at tt and ff_hot against -0.696..+0.566 and -1.000..+0.734% FS, so no sample that meets 1.5% FS without the change misses with it. The samples are not the same draws with and without the change: each unit of C_C draws its own mismatch from the seeded sequence, so four units fewer shift the draws of every device after them in the netlist. But INT1's step at ss_cold, a listed miss, went from +3.61 to -8.31% in int1_gain at its steps of up to 50 us, and from +3.01 to -6.64% at steps of up to 5 us, where halving the step moves either by less than a tenth of a percent (below): the change more than doubles the error of a listed miss, and it is left out. It had been left out before on int1_offset at steps of up to 50 us, where its worst sample at ss_cold went from -1.62 to -1.79% FS; those steps are not converged at ss_cold.
 3. C_T at 2 units as well, drawn the same way (DRC and LVS clean), read a phase margin of 44.9, 49.1 and 43.3 degrees at tt, ss_cold and ff_hot with INT1 extracted, under the specification's 45 at tt and ff_hot, and was left out.
 
 INT1 is as before, with C_C at 10 units, and the row stands in the pending list with its figures at ss_cold after these three attempts. What remains is more transconductance in A1 and A2 at ss_cold without more current at tt and ff_hot, where the header's drop at ff_hot (pending) and the active current at tt (309 nA against 400) leave little room, or a phase plan that keeps x1 through phase 1 (failure note INT1 held output).
